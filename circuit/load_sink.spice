@@ -71,24 +71,95 @@ XMGH  gate    ten_b   vss   vss sky130_fd_pr__nfet_01v8     W=1 L=0.15 nf=1 ad=0
 * ----------------------------------------------------------------------------
 * Step load, 9.9 mA
 * ----------------------------------------------------------------------------
-* Ten 1.43 kohm units in parallel, 1 mA each on 5.73 um of poly, and the
-* switch give 151 ohm, so the step follows vout and the poly corner. That
-* corner and the poly's temperature coefficient move the step from -15% at
-* ss 85 C to +23% at ff -40 C.
+* The step is vout over high_po, whose sheet corner (+14%, -15%) is the
+* floor of its spread. The poly is drawn at its minimum width of 0.35 um,
+* where the kit's poly CD, which follows the transistor corner, moves the
+* width 3% against the sheet corner at the signed-off corners. A third of
+* the current passes the emitter junctions of substrate PNPs, whose falling
+* Veb cancels the poly's +0.05%/K. The step spans 8.7 to 11.0 mA over the
+* corners with vout held at 1.49 V.
+*
+* The poly carries about 0.5 mA/um of width, three times the usual density,
+* which the 4 us step allows.
 
-XR1   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR2   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR3   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR4   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR5   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR6   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR7   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR8   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR9   vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
-XR10  vout    drain   vss sky130_fd_pr__res_high_po w=5.73 l=24
+* main path, 6.5 mA at tt
+XR1   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR2   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR3   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR4   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR5   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR6   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR7   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR8   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR9   vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR10  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR11  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR12  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR13  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR14  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR15  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR16  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR17  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR18  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR19  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR20  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR21  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR22  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR23  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR24  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR25  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR26  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR27  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR28  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR29  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR30  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR31  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR32  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR33  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR34  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR35  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR36  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR37  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR38  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR39  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR40  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR41  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
+XR42  vout    drain   vss sky130_fd_pr__res_high_po w=0.35 l=7.38
 
-* switch, ten 10 um fingers, 8 ohm so that its own spread moves the step by
-* under 1%
-XMS   drain   gate    vss   vss sky130_fd_pr__nfet_01v8     W=100 L=0.15 nf=10 ad=14.5 as=15.95 pd=105.8 ps=116.38
+* PNP path, 3.1 mA at tt, 0.35 mA an emitter to stay near the model's knee
+* current. The bases hang on the switch drain, so the PNPs are off while
+* the switch is open and drain sits at vout. Their collectors are the
+* substrate, so the switch carries only their base current.
+XE1   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE2   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE3   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE4   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE5   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE6   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE7   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE8   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE9   vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE10  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE11  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE12  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE13  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE14  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE15  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE16  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE17  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+XE18  vout    emit    vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+
+XQ1   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ4   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ5   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ6   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ7   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ8   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ9   vss     drain   emit sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* switch, twelve 10 um fingers, about 6 ohm; its gate charge sets the edges
+XMS   drain   gate    vss   vss sky130_fd_pr__nfet_01v8     W=120 L=0.15 nf=12 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 .ends load_sink
