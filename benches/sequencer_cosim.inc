@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* selftest_cosim.inc     sequencer co-simulation testbench body
+* sequencer_cosim.inc   sequencer co-simulation testbench body
 * ----------------------------------------------------------------------------
 
 * The including deck sets .param glitch and the model selftest_logic.

@@ -1,6 +1,6 @@
-selftest_cosim_glitch_tb: ldo_selftest in d_cosim, 40 ns cmp_lo excursion in step
+LDO150 sequencer in d_cosim, 40 ns cmp_lo excursion in step
 * ----------------------------------------------------------------------------
-* selftest_cosim_glitch_tb.sp  sequencer in d_cosim, short excursion in step
+* sequencer_glitch.sp   sequencer in d_cosim, short excursion in step
 * ----------------------------------------------------------------------------
 
 * cmp_lo is high for 40 ns between two clock edges during step. The
@@ -10,5 +10,5 @@ selftest_cosim_glitch_tb: ldo_selftest in d_cosim, 40 ns cmp_lo excursion in ste
 .model selftest_logic d_cosim simulation="ivlng" delay=300p
 +      sim_args=["$ROOT/build/rtl/ldo_selftest_cosim.vvp"]
 
-.include $ROOT/benches/blocks/selftest_cosim.inc
+.include $ROOT/benches/sequencer_cosim.inc
 .end
