@@ -16,8 +16,11 @@
 XMN1  nbias  nbias vss    vss sky130_fd_pr__nfet_01v8     W=14  L=1 nf=2  ad=2.03  as=4.06  pd=14.58  ps=29.16
 * 8x the diode's fingers for about 75 mV across R
 XMN2  pbias  nbias source vss sky130_fd_pr__nfet_01v8     W=112 L=1 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22
-* 113 squares of high_po for 2 uA a branch at tt
-XR1   source vss   vss        sky130_fd_pr__res_high_po   w=1 l=113
+* 316 squares of n-diffusion for 2 uA a branch at tt. The reference current
+* goes roughly as 1/(mu R^2), and high_po (14% corners, 0.05%/K) left it at
+* -27% to +34% over the corners. N-diffusion has 10% corners and 0.14%/K,
+* which tracks the mobility and holds it within -16% to +16%.
+XR1   source vss   vss        sky130_fd_pr__res_generic_nd w=1 l=316
 
 * PMOS mirror, 2 x 1 uA. Low-threshold devices because a standard pfet_01v8
 * at 1 uA needs 1.2 V of Vsg at -40 C and leaves no headroom at 1.70 V.
@@ -41,17 +44,27 @@ XMP6  ib_sink pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=14 L=8 nf=2  ad=2.03  
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* The kick node follows a rising vin through the capacitor and turns on the
-* start-up device, which pulls pbias down until the reference conducts. The
-* sense device then holds the kick node at vss, so nothing but leakage flows
-* once the reference runs.
+* A static inverter watches nbias, so the start-up does not depend on the
+* vin ramp rate. While the reference is dead the weak pull-up holds wake high
+* and the start-up device pulls pbias down. Once the reference runs, the
+* sense device sinks several times what the pull-up sources and wake sits a
+* few mV above vss.
 
-* 0.5 pF, about 1 nA of lift on a 1 ms ramp, bottom plate (c1) on vin
-XC1   kick  vin   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* sense device, one reference finger, sinks 1 uA from the kick node
-XMN3  kick  nbias vss vss sky130_fd_pr__nfet_01v8 W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* start-up device, one reference finger. The kick node stops below 1 V once
-* the reference conducts, so ib_ea peaks under 45 uA.
-XMN4  pbias kick  vss vss sky130_fd_pr__nfet_01v8 W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* weak pull-up, eight 0.42/20 um in series for 0.1 to 0.27 uA. LVT, so that
+* wake follows vin from about 0.4 V.
+XMP7a wake_1 vss vin    vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7b wake_2 vss wake_1 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7c wake_3 vss wake_2 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7d wake_4 vss wake_3 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7e wake_5 vss wake_4 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7f wake_6 vss wake_5 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7g wake_7 vss wake_6 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMP7h wake   vss wake_7 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* sense device, one reference finger (1 uA)
+XMN3  wake  nbias vss vss sky130_fd_pr__nfet_01v8 W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* start-up device, small so that ib_ea peaks at 45 uA or less on a 1 us ramp
+XMN4  pbias wake  vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_gen
