@@ -11,7 +11,7 @@ RTL_SOURCES := rtl/ldo_selftest.sv rtl/ldo_selftest_cosim.sv
 COSIM_VVP   := $(BUILD)/rtl/ldo_selftest_cosim.vvp
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typical seeded test unit signoff pending plots clean
+.PHONY: all rtl typical seeded crossings test unit signoff pending plots clean
 
 all: rtl
 
@@ -37,6 +37,34 @@ typical: rtl
 # CI; its result is recorded in the datasheet.
 seeded: rtl
 	$(SIGNOFF) sim signoff/ldo.toml system --corner ss_1v70_m40 --samples 10
+
+# ----------------------------------------------------------------------------
+# Crossings: each block's shortest bench at the crossing corners
+# ----------------------------------------------------------------------------
+
+# Blocks without a bench of their own are covered by the shortest whole
+# circuit bench that exercises them: error_amp and fb_divider by dc, ldo_core
+# by dc and load_step, window_comp and load_sink by system.
+CROSSINGS_CONFIG  := crossings/crossings.toml
+CROSSINGS_CORNERS := ss_1v70_m40 ff_1v70_85 ss_1v70_m40_rclow ff_1v95_85_rchigh
+CROSSINGS_BENCHES := bias dc load_step cout system
+CROSSINGS_RECORD  := $(BUILD)/crossings.txt
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# One call runs every bench at every corner, two at a time, and judges them
+# all before it returns, so a miss does not stop the record.
+crossings: rtl
+	@mkdir -p $(BUILD)
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 \
+	  --corner $(subst $(space),$(comma),$(strip $(CROSSINGS_CORNERS))) \
+	  --out $(BUILD)/crossings > $(CROSSINGS_RECORD) 2>&1; \
+	status=$$?; \
+	cat $(BUILD)/crossings/spec/table.md >> $(CROSSINGS_RECORD) 2>&1; \
+	cat $(CROSSINGS_RECORD); \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests: measurement tests, then sign-off of every configuration
