@@ -7,7 +7,7 @@ rchk  check   0 1k
 rsnk  sink_en 0 1k
 
 xdut  vin 0 vout vref test_en check sink_en cmp_lo cmp_hi load_hi
-+     bx_outer famp bx_cf by_cf ldo_loop
++     bx_outer famp by_cf ldo_loop
 iload vout 0 {iload}
 
 * outer break: divider tap (bx) to amplifier input (by)
@@ -23,8 +23,9 @@ vprb_outer  bm_outer  by_outer  dc 0
 lbrk        by_outer  famp      1e-12
 cbrk        famp      0         1e-18
 
-* Cf break: Cf bottom plate (bx) to current-amplifier input (by)
-vinj_cf     bx_cf     bm_cf     dc 0 ac 0
+* fast break: vout (bx) to Cf's top plate (by), which cuts every capacitive
+* path from vout into the gate drive
+vinj_cf     vout      bm_cf     dc 0 ac 0
 iinj_cf     0         bm_cf     dc 0 ac 0
 vprb_cf     bm_cf     by_cf     dc 0
 
@@ -32,7 +33,7 @@ vprb_cf     bm_cf     by_cf     dc 0
 set num_threads=1
 unset wr_singlescale
 unset wr_vecnames
-save v(bx_outer) v(by_outer) i(vinj_outer) i(vprb_outer) v(bx_cf) v(by_cf) i(vinj_cf) i(vprb_cf)
+save v(bx_outer) v(by_outer) i(vinj_outer) i(vprb_outer) v(vout) v(by_cf) i(vinj_cf) i(vprb_cf)
 
 alter vinj_outer acmag=1
 ac dec 40 10 10g
@@ -51,7 +52,7 @@ set tian_first = $curplot
 alter vinj_cf acmag=0
 alter iinj_cf acmag=1
 ac dec 40 10 10g
-wrdata tian_cf.txt {$tian_first}.v(bx_cf) {$tian_first}.v(by_cf) {$tian_first}.i(vinj_cf) {$tian_first}.i(vprb_cf) v(bx_cf) v(by_cf) i(vinj_cf) i(vprb_cf)
+wrdata tian_cf.txt {$tian_first}.v(vout) {$tian_first}.v(by_cf) {$tian_first}.i(vinj_cf) {$tian_first}.i(vprb_cf) v(vout) v(by_cf) i(vinj_cf) i(vprb_cf)
 alter iinj_cf acmag=0
 .endc
 .end

@@ -28,4 +28,8 @@ XR3  t3   t2      vss sky130_fd_pr__res_high_po w=1 l=37
 XR2  t2   t1      vss sky130_fd_pr__res_high_po w=1 l=37
 XR1  t1   vss     vss sky130_fd_pr__res_high_po w=1 l=37
 
+* feed-forward capacitor: the taps follow vout above the pole that the
+* divider makes with the error amplifier's input pair (near 16 MHz)
+XCFF vout vfb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 .ends fb_divider

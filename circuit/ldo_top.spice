@@ -2,18 +2,18 @@
 * ldo_top.spice         LDO150 loop with its breaks, and the closed top
 * ----------------------------------------------------------------------------
 * ldo_loop brings both loop breaks out (vfb_div/vfb_amp for the outer loop,
-* cf_bot/ca_in for the Cf loop). ldo_top joins them. The capacitors below
+* vout/cf_top for the fast loop). ldo_top joins them. The capacitors below
 * are estimated wire loads between the blocks, not design components.
 
 .subckt ldo_loop vin vss vout vref test_en check sink_en cmp_lo cmp_hi load_hi
-+ vfb_div vfb_amp cf_bot ca_in
++ vfb_div vfb_amp cf_top
 
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
 xbias  vin vss ib_ea ib_core ib_test ib_sink bias_gen
 xea    vin vss vref vfb_amp gate ib_ea error_amp
-xcore  vin vss gate vout cf_bot ca_in ib_core load_sense ldo_core
+xcore  vin vss gate vout cf_top ib_core load_sense ldo_core
 xdiv   vout vss vfb_div sense_lo sense_hi fb_divider
 xcout  vout vss cout_mim
 xcmp   vin vss vref sense_lo sense_hi test_en check ib_test load_sense
@@ -29,8 +29,8 @@ cw_gate   gate     vss 30f
 cw_vfb    vfb_amp  vss 20f
 cw_slo    sense_lo vss 20f
 cw_shi    sense_hi vss 20f
-* ca_in: the current amplifier sits beside Cf
-cw_ca     ca_in    vss 5f
+* cf_top: Cf sits beside the pass array
+cw_cf     cf_top   vss 5f
 * vout: the strap from the pass array to the bank is the capacitors' own
 cw_vout   vout     vss 50f
 * bias lines: 300 um each
@@ -43,5 +43,5 @@ cw_ib4    ib_sink  vss 30f
 
 .subckt ldo_top vin vss vout vref test_en check sink_en cmp_lo cmp_hi load_hi
 xloop vin vss vout vref test_en check sink_en cmp_lo cmp_hi load_hi
-+     vfb vfb cf_node cf_node ldo_loop
++     vfb vfb vout ldo_loop
 .ends ldo_top
