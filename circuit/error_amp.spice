@@ -58,4 +58,33 @@ XM6    gate pcas fold_b vin sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=
 XM7    mir  mir  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8    gate mir  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ---------------------------------------------------------------------------
+* DC servo, 1.2 uA tail
+* ---------------------------------------------------------------------------
+* A slow second stage in parallel with the folded cascode. Its DC
+* transconductance is about a hundred times gm_ea, so the current
+* amplifier's DC mismatch at the gate costs microvolts instead of
+* 3.6 mV per uA, and the loop gain at 1 kHz gains about 25 dB. Cs puts its
+* crossing with gm_ea near 100 kHz, far below the outer loop's crossover.
+XST    s_tail ib_ea  vss    vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 64 kohm keeps the pair's 0.6 pF off vfb above a few MHz
+XRSF   vfb    s_fb   vss sky130_fd_pr__res_high_po w=0.35 l=70
+* 80 um2 a side for about 1 mV of offset at vout
+XS1    s_out  s_fb   s_tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XS2    s_dio  vref   s_tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSP1   s_dio  s_dio  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP2   s_out  s_dio  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5 pF to vin, so s_out follows vin and the output devices see no ripple
+XCS    s_out  vin    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* eight load units into the gate (5 uA) against one 5 uA sink
+XSOa   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOb   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOc   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOd   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOe   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOf   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOg   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOh   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSB    gate   ib_ea  vss    vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends error_amp

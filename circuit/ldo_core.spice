@@ -85,8 +85,8 @@ XMC1c  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1
 XMC1d  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1e  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1f  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Rf, 34 kohm at light load
-XRF    n1      ca_in   vss     sky130_fd_pr__res_high_po w=0.5 l=52
+* Rf, 40 kohm at light load
+XRF    n1      ca_in   vss     sky130_fd_pr__res_high_po w=0.5 l=62
 
 * ---------------------------------------------------------------------------
 * Current amplifier: output stage, eight units of Mf1 (40 uA)
@@ -128,15 +128,15 @@ XMB4d  replica pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=4   L=1    nf=1
 XMRR   replica replica vss     vss sky130_fd_pr__nfet_01v8     W=8   L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDG   sched_g sched_g replica vss sky130_fd_pr__nfet_01v8_lvt W=1   L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Shunt conductance is four times the diode's gm, so Rf falls from 34
+* Shunt conductance is four times the diode's gm, so Rf falls from 40
 * kohm at 0.1 mA to about 4 kohm at 10 mA. Rsh caps the shunt, because
 * the outer loop's crossover rises as Rf falls.
 XMSH   shunt   sched_g ca_in   vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSH   n1      shunt   vss     sky130_fd_pr__res_high_po w=0.5 l=5
 
 * ---------------------------------------------------------------------------
-* Sensing capacitor, 0.65 pF
+* Sensing capacitor, 0.55 pF
 * ---------------------------------------------------------------------------
-XCF    cf_top  ca_in   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCF    cf_top  ca_in   sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 
 .ends ldo_core
