@@ -5,13 +5,15 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
 BUILD    := build
 
 RTL_SOURCES := rtl/ldo_selftest.sv rtl/ldo_selftest_cosim.sv
 COSIM_VVP   := $(BUILD)/rtl/ldo_selftest_cosim.vvp
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typical seeded crossings test unit signoff pending plots clean
+.PHONY: all rtl layout typical seeded crossings test unit signoff pending plots layout-plot clean
 
 all: rtl
 
@@ -25,6 +27,22 @@ rtl: $(COSIM_VVP)
 $(COSIM_VVP): $(RTL_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s ldo_selftest_cosim -o $@ $(RTL_SOURCES)
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS   := $(BUILD)/layout/ldo_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/ldo_core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	  || { cat $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Main run: the whole circuit through one self-test at the typical corner
@@ -75,7 +93,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest tests -q
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -91,6 +109,9 @@ pending:
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ldo/spec doc
+
+layout-plot: layout
+	$(KLAYOUT) -zz -r doc/layout_plot.py -rd gds=$(CORE_GDS) -rd png=doc/ldo_core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,580 @@
+# ----------------------------------------------------------------------------
+# ldo_core.tcl          Magic layout of the LDO150 core
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Sizes still open
+# ----------------------------------------------------------------------------
+
+set rf_length      52
+set rsh_length     5
+set cf_side        18
+set mf1_units      6
+set mf2_units      8
+set replica_units  4
+
+set out_dir        build/layout
+set letters        {a b c d e f g h i j k l m n o p}
+
+# ----------------------------------------------------------------------------
+# Painting helpers
+# ----------------------------------------------------------------------------
+# Coordinates are in um and snapped to Magic's internal 5 nm grid.
+
+proc u {value} {expr {int(round($value * 200.0))}}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] \
+               [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Arrays of cuts: Magic fills a large via box with as many cuts as fit.
+proc via_area {layer x0 y0 x1 y1} {rect $layer $x0 $y0 $x1 $y1}
+
+proc place {cell x y {orient 0}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$orient eq "0"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Device cells
+# ----------------------------------------------------------------------------
+# Every MOS unit is one finger, contacted at both gate ends, with a metal1
+# strip on the top of its guard ring for the body. The top gate pad is left
+# unwired and grown to meet metal1 minimum area.
+
+array set cell_cache {}
+
+proc mos_cell {model w l} {
+    global cell_cache
+    set key "$model/$w/$l"
+    if {![info exists cell_cache($key)]} {
+        set cell_cache($key) [magic::gencell_makecell sky130::$model \
+            w $w l $l nf 1 viagt 100]
+    }
+    return $cell_cache($key)
+}
+
+proc res_cell {length} {
+    global cell_cache
+    set key "res/$length"
+    if {![info exists cell_cache($key)]} {
+        set cell_cache($key) [magic::gencell_makecell \
+            sky130::sky130_fd_pr__res_high_po_0p35 w 0.5 wmax 0.5 l $length]
+    }
+    return $cell_cache($key)
+}
+
+# Geometry of a one-finger unit, read once from the generated cells:
+# source and drain stripes at +-sd, ring outside at +-ring_x and +-ring_y,
+# gate pads centred at +-gate_y.
+proc mos_geometry {model w l} {
+    set pmos [string match *pfet* $model]
+    set sd   [expr {$l / 2.0 + 0.145}]
+    dict create sd $sd ring_x [expr {$sd + 0.655}] \
+        ring_y [expr {$w / 2.0 + ($pmos ? 0.915 : 0.87)}] \
+        gate_y [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}] \
+        gate_x [expr {max(0.145, $l / 2.0 - 0.02)}] pmos $pmos
+}
+
+# ----------------------------------------------------------------------------
+# Rows of units and their channels
+# ----------------------------------------------------------------------------
+# Each row has a channel above it for sources, drains and bodies (metal2
+# stubs, metal3 tracks) and a channel below it for gates (metal1 stubs,
+# metal2 tracks). Every track runs right to its net's metal4 trunk.
+
+set trunk_points {}
+
+proc trunk_point {net x y kind} {
+    global trunk_points
+    lappend trunk_points [list $net $x $y $kind]
+}
+
+# unit: {name model w l drain gate source} or {name res length end1 end2}
+proc draw_row {units x0 ytop gap} {
+    global row_right
+
+    # row height and unit positions
+    set ring_top 0.0
+    set ring_bottom 0.0
+    set positions {}
+    set x $x0
+    set previous ""
+    foreach unit $units {
+        if {[lindex $unit 1] eq "res"} {
+            set length [lindex $unit 2]
+            set half_x [expr {$length / 2.0 + 2.73}]
+            set half_y 0.9
+            set key res/$length
+        } else {
+            lassign $unit name model w l
+            set geometry [mos_geometry $model $w $l]
+            set half_x [dict get $geometry ring_x]
+            set half_y [dict get $geometry ring_y]
+            set key $model/$w/$l
+        }
+        if {$previous eq ""} {
+            set x [expr {$x + $half_x}]
+            set group_start 1
+        } elseif {$previous eq $key && $gap == 0} {
+            set x [expr {$x + 2 * $half_x - 0.17}]
+            set group_start 0
+        } else {
+            set x [expr {$x + $previous_half + $half_x + 1.2}]
+            set group_start 1
+        }
+        lappend positions [list $x $group_start]
+        set ring_top [expr {max($ring_top, $half_y)}]
+        set previous $key
+        set previous_half $half_x
+    }
+    set row_right [expr {max($row_right, $x + $previous_half)}]
+    # leave room for the source and drain channel above
+    set channel_nets {}
+    foreach unit $units {
+        if {[lindex $unit 1] eq "res"} {
+            lappend channel_nets [lindex $unit 3] [lindex $unit 4]
+        } else {
+            lassign $unit name model w l drain gate source
+            lappend channel_nets $drain $source \
+                [expr {[string match *pfet* $model] ? "vin" : "vss"}]
+        }
+    }
+    set channel_count [llength [lsort -unique $channel_nets]]
+    set yc [expr {$ytop - 1.4 - $channel_count * 0.8 - $ring_top}]
+
+    # terminals: {net x y side} with side sd or gate
+    set terminals {}
+    set strip_spans {}
+    foreach unit $units position $positions {
+        lassign $position x group_start
+        if {[lindex $unit 1] eq "res"} {
+            lassign $unit name kind length end1 end2
+            place [res_cell $length] $x $yc 90
+            set pad_x [expr {$length / 2.0 + 0.9975}]
+            via1 [expr {$x - $pad_x}] $yc
+            via1 [expr {$x + $pad_x}] $yc
+            lappend terminals [list $end1 [expr {$x - $pad_x}] $yc sd]
+            lappend terminals [list $end2 [expr {$x + $pad_x}] $yc sd]
+            continue
+        }
+        lassign $unit name model w l drain gate source
+        set geometry [mos_geometry $model $w $l]
+        dict with geometry {}
+        place [mos_cell $model $w $l] $x $yc
+        set body [expr {$pmos ? "vin" : "vss"}]
+
+        # top gate pad grown for area
+        rect metal1 [expr {$x - $gate_x}] [expr {$yc + $gate_y - 0.115}] \
+                    [expr {$x + $gate_x}] [expr {$yc + $gate_y + 0.225}]
+
+        # source at the top of its stripe, drain at the bottom
+        set xs [expr {$x - $sd}]
+        set xd [expr {$x + $sd}]
+        via1 $xs [expr {$yc + $w / 2.0 - 0.13}]
+        via1 $xd [expr {$yc - $w / 2.0 + 0.13}]
+        lappend terminals [list $source $xs [expr {$yc + $w / 2.0 - 0.13}] sd]
+        lappend terminals [list $drain  $xd [expr {$yc - $w / 2.0 + 0.13}] sd]
+        lappend terminals [list $gate $x [expr {$yc - $gate_y}] gate]
+
+        # body from the ring strip, once for each abutted group
+        set strip_y [expr {$yc + $ring_y - 0.085}]
+        if {$group_start} {
+            set xb [expr {$xs - 0.42}]
+            via1 $xb $strip_y
+            lappend terminals [list $body $xb $strip_y sd]
+            lappend strip_spans [list [expr {$x - $ring_x + 0.11}] $strip_y]
+        }
+        lset strip_spans end 2 [expr {$x + $ring_x - 0.11}]
+    }
+
+    # ring strips joined along each abutted group
+    foreach span $strip_spans {
+        lassign $span xa ya xb
+        rect metal1 $xa [expr {$ya - 0.115}] $xb [expr {$ya + 0.115}]
+    }
+
+    # source and drain channel above the row
+    set sd_nets [lsort -unique [lmap t $terminals {
+        if {[lindex $t 3] ne "sd"} continue; lindex $t 0}]]
+    set channel_bottom [expr {$yc + $ring_top + 0.6}]
+    set index 0
+    foreach net $sd_nets {
+        set track_y($net) [expr {$channel_bottom + 0.4 + $index * 0.8}]
+        incr index
+    }
+    set sd_top [expr {$channel_bottom + 0.4 + $index * 0.8}]
+
+    # gate channel below the row
+    set gate_nets [lsort -unique [lmap t $terminals {
+        if {[lindex $t 3] ne "gate"} continue; lindex $t 0}]]
+    set channel_top [expr {$yc - $ring_top - 0.6}]
+    set index 0
+    foreach net $gate_nets {
+        set gate_track_y($net) [expr {$channel_top - 0.4 - $index * 0.72}]
+        incr index
+    }
+    set row_bottom [expr {$channel_top - 0.4 - $index * 0.72}]
+
+    # stubs
+    array set leftmost {}
+    array set gate_leftmost {}
+    foreach terminal $terminals {
+        lassign $terminal net x y side
+        if {$side eq "sd"} {
+            set ty $track_y($net)
+            rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
+            via2 $x $ty
+            if {![info exists leftmost($net)] || $x < $leftmost($net)} {
+                set leftmost($net) $x
+            }
+        } else {
+            set ty $gate_track_y($net)
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
+            via1 $x $ty
+            if {![info exists gate_leftmost($net)] || $x < $gate_leftmost($net)} {
+                set gate_leftmost($net) $x
+            }
+        }
+    }
+
+    # tracks, ended at the trunks later
+    foreach net $sd_nets {
+        trunk_point $net [expr {$leftmost($net) - 0.2}] $track_y($net) sd
+    }
+    foreach net $gate_nets {
+        trunk_point $net [expr {$gate_leftmost($net) - 0.2}] $gate_track_y($net) gate
+    }
+    return [expr {$row_bottom - 0.8}]
+}
+
+# ----------------------------------------------------------------------------
+# Unit lists
+# ----------------------------------------------------------------------------
+
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nsvt sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set psvt sky130_fd_pr__pfet_01v8
+
+proc units {prefix count model w l drain gate source} {
+    global letters
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [list $prefix[lindex $letters $i] $model $w $l $drain $gate $source]
+    }
+    return $result
+}
+
+proc dummy {model w l net} {list dummy $model $w $l $net $net $net}
+
+# PMOS sources: every gate on pdiode
+set row_sources [concat \
+    [list [dummy $plvt 4 1 vin]] \
+    [list [list XMB0 $plvt 4 1 pdiode pdiode vin]] \
+    [list [list XMB3 $plvt 4 1 vcas pdiode vin]] \
+    [units XMB1 $mf1_units     $plvt 4 1 pc1 pdiode vin] \
+    [units XMB2 $mf2_units     $plvt 4 1 pc2 pdiode vin] \
+    [units XMB4 $replica_units $plvt 4 1 replica pdiode vin] \
+    [list [dummy $plvt 4 1 vin]]]
+
+# PMOS cascodes: every gate on pcc
+set row_cascodes [concat \
+    [list [dummy $plvt 4 1 vin]] \
+    [units XMBC1 $mf1_units $plvt 4 1 n1   pcc pc1] \
+    [units XMBC2 $mf2_units $plvt 4 1 gate pcc pc2] \
+    [list [dummy $plvt 4 1 vin]]]
+
+set row_pmos_bias [list \
+    [list XMPC $plvt 1 1.5 pcc pcc vin] \
+    [list XMLS $plvt 2 0.5 shift shift vout] \
+    [list XMCG $plvt 8 0.5 sched_g shift sched_d]]
+
+set row_nmos_bias [list \
+    [dummy $nsvt 2 2 vss] \
+    [list XMN1 $nsvt 2 2 ib_core ib_core vss] \
+    [list XMN2 $nsvt 2 2 pdiode  ib_core vss] \
+    [list XMN5 $nsvt 2 2 pcc     ib_core vss] \
+    [list XNLS $nsvt 2 2 shift   ib_core vss] \
+    [dummy $nsvt 2 2 vss] \
+    [list XMCB $nsvt 1 1 vcas vcas vss]]
+
+# NMOS cascodes: every gate on vcas
+set row_nmos_cascodes [concat \
+    [list [dummy $nlvt 4 0.5 vss]] \
+    [units XMC1 $mf1_units $nlvt 4 0.5 n1   vcas d1] \
+    [units XMC2 $mf2_units $nlvt 4 0.5 gate vcas d2] \
+    [list [dummy $nlvt 4 0.5 vss]]]
+
+set row_inputs [concat \
+    [list [dummy $nsvt 2 0.15 vss]] \
+    [units XMF1 $mf1_units $nsvt 2 0.15 d1 ca_in vss] \
+    [units XMF2 $mf2_units $nsvt 2 0.15 d2 n1    vss] \
+    [list [dummy $nsvt 2 0.15 vss]]]
+
+set row_schedule [list \
+    [list XMRR $nsvt 8 0.15 replica replica vss] \
+    [list XMDG $nlvt 1 0.15 sched_g sched_g replica] \
+    [list XMSH $nlvt 4 0.15 shunt sched_g ca_in] \
+    [list XRF  res $rf_length  n1 ca_in] \
+    [list XRSH res $rsh_length n1 shunt]]
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+load ldo_core
+snap internal
+
+# ----------------------------------------------------------------------------
+# Pass array with its sense devices
+# ----------------------------------------------------------------------------
+# 80 fingers of 10 um in one generated device. Sources and drains take three
+# metal2 straps each, gathered by ten 2 um metal3 straps into 10 um buses
+# above (vin) and below (vout), which sizes every path for 10 mA at 1 mA/um.
+
+set pass_fingers  80
+set pass_x        0.0
+set pass_y        0.0
+set pass_half     [expr {$pass_fingers * 0.24}]
+set pass_ring_x   [expr {$pass_half + 0.655}]
+set pass_cell [magic::gencell_makecell sky130::$psvt w 10 l 0.18 nf $pass_fingers viagt 100]
+place $pass_cell $pass_x $pass_y
+
+# gate pads joined by bars round the device
+set gate_edge [expr {$pass_ring_x + 0.6}]
+foreach side {-1 1} {
+    set y [expr {$side * 5.32}]
+    rect metal1 [expr {-$gate_edge - 0.4}] [expr {$y - 0.115}] [expr {$gate_edge + 0.4}] [expr {$y + 0.115}]
+}
+foreach side {-1 1} {
+    set x [expr {$side * ($gate_edge + 0.2)}]
+    rect metal1 [expr {$x - 0.2}] -5.435 [expr {$x + 0.2}] 5.435
+}
+
+# metal2 straps, vin on even ones
+set strap_nets {vin vout vin vout vin vout}
+for {set k 0} {$k < 6} {incr k} {
+    set y0 [expr {-4.95 + $k * 1.7}]
+    set y1 [expr {$y0 + 1.4}]
+    set strap_y0($k) $y0
+    set strap_y1($k) $y1
+    rect metal2 [expr {-$pass_half - 0.2}] $y0 [expr {$pass_half + 0.2}] $y1
+    for {set i 0} {$i <= $pass_fingers} {incr i} {
+        set net [expr {$i % 2 == 0 ? "vin" : "vout"}]
+        if {$net ne [lindex $strap_nets $k]} continue
+        set x [expr {($i - $pass_fingers / 2) * 0.48}]
+        rect metal1 [expr {$x - 0.18}] [expr {$y0 + 0.05}] [expr {$x + 0.18}] [expr {$y1 - 0.05}]
+        via_area via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+    }
+}
+
+# metal3 straps and buses
+set bus_width   10.0
+set vin_bus_y0  7.0
+set vout_bus_y1 -7.0
+set strap_pitch [expr {2 * ($pass_half + 0.2) / 10.0}]
+set ring_strip_y [expr {5.0 + 0.915 - 0.085}]
+rect metal2 [expr {-$pass_half - 0.2}] [expr {$ring_strip_y - 0.18}] \
+            [expr {$pass_half + 0.2}]  [expr {$ring_strip_y + 0.18}]
+for {set k 0} {$k < 10} {incr k} {
+    set x0 [expr {-$pass_half - 0.2 + $k * $strap_pitch + 0.3}]
+    set x1 [expr {$x0 + 2.0}]
+    set net [expr {$k % 2 == 0 ? "vin" : "vout"}]
+    if {$net eq "vin"} {
+        rect metal3 $x0 -4.95 $x1 [expr {$vin_bus_y0 + 0.5}]
+        # nwell tie from the ring strip
+        for {set x [expr {$x0 + 0.4}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
+            via1 $x $ring_strip_y
+        }
+        via_area via2 [expr {$x0 + 0.1}] [expr {$ring_strip_y - 0.14}] [expr {$x1 - 0.1}] [expr {$ring_strip_y + 0.14}]
+    } else {
+        rect metal3 $x0 [expr {$vout_bus_y1 - 0.5}] $x1 5.0
+    }
+    for {set s 0} {$s < 6} {incr s} {
+        if {[lindex $strap_nets $s] ne $net} continue
+        via_area via2 [expr {$x0 + 0.1}] [expr {$strap_y0($s) + 0.1}] [expr {$x1 - 0.1}] [expr {$strap_y1($s) - 0.1}]
+    }
+}
+
+# sense devices at the right edge, in the pass device's well
+set sense_geometry [mos_geometry $psvt 0.8 0.18]
+set sense_cell [mos_cell $psvt 0.8 0.18]
+set sense_pitch [expr {2 * [dict get $sense_geometry ring_x] - 0.17}]
+set sense_x0 [expr {$gate_edge + 0.4 + 0.6 + [dict get $sense_geometry ring_x]}]
+rect nwell [expr {$pass_ring_x}] -1.5 [expr {$sense_x0}] 1.5
+set sense_units {{XMS load_sense -3.0} {XMG1 sched_d -3.8} {XMG2 sched_d -3.8}}
+set x $sense_x0
+foreach sense $sense_units {
+    lassign $sense name drain wire_y
+    place $sense_cell $x 0
+    rect metal1 [expr {$x - 0.145}] [expr {0.72 - 0.115}] [expr {$x + 0.145}] [expr {0.72 + 0.225}]
+    set xs [expr {$x - 0.235}]
+    set xd [expr {$x + 0.235}]
+    via1 $xs 0.27
+    rect metal2 [expr {$xs - 0.07}] 0.27 [expr {$xs + 0.07}] [expr {$vin_bus_y0 + 0.3}]
+    via2 $xs [expr {$vin_bus_y0 + 0.3}]
+    via1 $xd -0.27
+    rect metal2 [expr {$xd - 0.07}] $wire_y [expr {$xd + 0.07}] -0.27
+    via2 $xd $wire_y
+    trunk_point $drain [expr {$xd - 0.2}] $wire_y sd
+    set x [expr {$x + $sense_pitch}]
+}
+set sense_right [expr {$x - $sense_pitch + [dict get $sense_geometry ring_x]}]
+set sense_strip_y [expr {0.4 + 0.915 - 0.085}]
+rect metal1 [expr {$sense_x0 - [dict get $sense_geometry ring_x] + 0.11}] [expr {$sense_strip_y - 0.115}] \
+            [expr {$sense_right - 0.11}] [expr {$sense_strip_y + 0.115}]
+
+# sense gates on one bar from the joiner
+rect metal1 [expr {$gate_edge + 0.2}] [expr {-0.72 - 0.115}] [expr {$sense_right + 0.5}] [expr {-0.72 + 0.115}]
+trunk_point gate [expr {$sense_right + 0.3}] -0.72 metal1
+
+# buses reach their trunks later
+trunk_point vin  [expr {-$pass_half - 0.2}] [expr {$vin_bus_y0 + $bus_width / 2.0}] bus
+trunk_point vout [expr {-$pass_half - 0.2}] [expr {$vout_bus_y1 - $bus_width / 2.0}] bus
+
+# ----------------------------------------------------------------------------
+# Current amplifier rows
+# ----------------------------------------------------------------------------
+
+set row_x0 [expr {-$pass_half - 0.2}]
+set row_right $sense_right
+set y [expr {$vout_bus_y1 - $bus_width - 1.5}]
+foreach {units gap} [list \
+        $row_sources 0 $row_cascodes 0 $row_pmos_bias 1 \
+        $row_nmos_bias 0 $row_nmos_cascodes 0 $row_inputs 0 $row_schedule 1] {
+    set y [draw_row $units $row_x0 $y $gap]
+}
+set rows_bottom $y
+
+# ----------------------------------------------------------------------------
+# Cf below the rows
+# ----------------------------------------------------------------------------
+
+set cf_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cf_side l $cf_side]
+set cf_half_x [expr {$cf_side / 2.0 + 0.93}]
+set cf_half_y [expr {$cf_side / 2.0 + 0.2}]
+set cf_x [expr {$row_x0 + $cf_half_x}]
+set cf_y [expr {$rows_bottom - 2.0 - $cf_half_y}]
+place $cf_cell $cf_x $cf_y
+trunk_point ca_in [expr {$cf_x + $cf_side / 2.0 + 0.67}] $cf_y cap
+
+# ----------------------------------------------------------------------------
+# Trunks
+# ----------------------------------------------------------------------------
+# One metal4 trunk a net, right of everything, each track ended on it.
+
+set right_edge $row_right
+foreach point $trunk_points {
+    set right_edge [expr {max($right_edge, [lindex $point 1])}]
+}
+set trunk_nets {ca_in vin vss gate vout ib_core load_sense sched_d pdiode pcc
+                vcas pc1 pc2 n1 d1 d2 shift sched_g replica shunt}
+array set trunk_width {vin 2.0 vss 2.0}
+set x [expr {$right_edge + 3.0}]
+foreach net $trunk_nets {
+    set width [expr {[info exists trunk_width($net)] ? $trunk_width($net) : 0.6}]
+    set trunk_x($net) [expr {$x + $width / 2.0}]
+    set trunk_half($net) [expr {$width / 2.0}]
+    set x [expr {$x + $width + 0.5}]
+}
+set band_right $x
+
+foreach point $trunk_points {
+    lassign $point net x y kind
+    set tx $trunk_x($net)
+    lappend trunk_ys($net) $y
+    switch $kind {
+        sd {
+            rect metal3 $x [expr {$y - 0.2}] $tx [expr {$y + 0.2}]
+            via3 $tx $y
+        }
+        gate {
+            rect metal2 $x [expr {$y - 0.18}] $tx [expr {$y + 0.18}]
+            via2 $tx $y
+            via3 $tx $y
+        }
+        metal1 {
+            rect metal1 $x [expr {$y - 0.115}] $tx [expr {$y + 0.115}]
+            via1 $tx $y
+            via2 $tx $y
+            via3 $tx $y
+        }
+        bus {
+            rect metal3 $x [expr {$y - $bus_width / 2.0}] [expr {$tx + $trunk_half($net)}] [expr {$y + $bus_width / 2.0}]
+            via_area via3 [expr {$tx - $trunk_half($net) + 0.1}] [expr {$y - $bus_width / 2.0 + 0.1}] \
+                          [expr {$tx + $trunk_half($net) - 0.1}] [expr {$y + $bus_width / 2.0 - 0.1}]
+        }
+        cap {
+            rect metal4 [expr {$x - 0.24}] [expr {$y - 0.5}] $tx [expr {$y + 0.5}]
+        }
+    }
+}
+foreach net $trunk_nets {
+    if {![info exists trunk_ys($net)]} continue
+    set ys $trunk_ys($net)
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    if {$net in {vin vout}} {
+        set y0 [expr {min($y0, [tcl::mathfunc::min {*}$ys] - $bus_width / 2.0)}]
+        set y1 [expr {max($y1, [tcl::mathfunc::max {*}$ys] + $bus_width / 2.0)}]
+    }
+    rect metal4 [expr {$trunk_x($net) - $trunk_half($net)}] $y0 \
+                [expr {$trunk_x($net) + $trunk_half($net)}] $y1
+    set trunk_y0($net) $y0
+    set trunk_y1($net) $y1
+}
+
+# ----------------------------------------------------------------------------
+# Ports, in the schematic's order
+# ----------------------------------------------------------------------------
+
+proc port_label {name layer x y number} {
+    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    port make $number
+}
+
+port_label vin        metal3 0.0 [expr {$vin_bus_y0 + $bus_width / 2.0}] 1
+port_label vss        metal4 $trunk_x(vss) [expr {$trunk_y0(vss) + 0.3}] 2
+port_label gate       metal4 $trunk_x(gate) [expr {$trunk_y1(gate) - 0.3}] 3
+port_label vout       metal3 0.0 [expr {$vout_bus_y1 - $bus_width / 2.0}] 4
+port_label cf_top     metal4 $cf_x $cf_y 5
+port_label ib_core    metal4 $trunk_x(ib_core) [expr {$trunk_y0(ib_core) + 0.3}] 6
+port_label load_sense metal4 $trunk_x(load_sense) [expr {$trunk_y1(load_sense) - 0.3}] 7
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+file mkdir $out_dir
+cd $out_dir
+writeall force
+gds write ldo_core.gds
+quit -noprompt
