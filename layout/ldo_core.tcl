@@ -41,8 +41,10 @@ proc via2 {x y} {
     rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# The metal3 pad is grown to meet metal3 minimum area where via3 sits on a
+# stack with nothing else on metal3.
 proc via3 {x y} {
-    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
     rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -152,7 +154,12 @@ proc draw_row {units x0 ytop gap} {
         set previous $key
         set previous_half $half_x
     }
-    set row_right [expr {max($row_right, $x + $previous_half)}]
+    set row_end [expr {$x + $previous_half}]
+    set row_right [expr {max($row_right, $row_end)}]
+    set all_pmos 1
+    foreach unit $units {
+        if {![string match *pfet* [lindex $unit 1]]} {set all_pmos 0}
+    }
     # leave room for the source and drain channel above
     set channel_nets {}
     foreach unit $units {
@@ -259,6 +266,28 @@ proc draw_row {units x0 ytop gap} {
             if {![info exists gate_leftmost($net)] || $x < $gate_leftmost($net)} {
                 set gate_leftmost($net) $x
             }
+        }
+    }
+
+    # pads closer than metal2 spacing joined along their track
+    foreach net $sd_nets {
+        set xs [lsort -real [lmap t $terminals {
+            if {[lindex $t 3] ne "sd" || [lindex $t 0] ne $net} continue; lindex $t 1}]]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 0.6} {
+                rect metal2 [expr {$xa - 0.19}] [expr {$track_y($net) - 0.19}] \
+                            [expr {$xb + 0.19}] [expr {$track_y($net) + 0.19}]
+            }
+        }
+    }
+
+    # one well for every PMOS row, bridged at the height of the lower unit
+    if {$all_pmos} {
+        foreach a [lrange $positions 0 end-1] b [lrange $positions 1 end] \
+                ua [lrange $units 0 end-1] ub [lrange $units 1 end] {
+            set half [expr {min([dict get [mos_geometry {*}[lrange $ua 1 3]] ring_y], \
+                                [dict get [mos_geometry {*}[lrange $ub 1 3]] ring_y]) + 0.18}]
+            rect nwell [lindex $a 0] [expr {$yc - $half}] [lindex $b 0] [expr {$yc + $half}]
         }
     }
 
