@@ -48,12 +48,12 @@ $(CORE_GDS): layout/ldo_core.tcl
 # Main run: the whole circuit through one self-test at the typical corner
 # ----------------------------------------------------------------------------
 
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim signoff/ldo.toml system --corner tt_1v80_27
 
 # Ten seeded mismatch samples of the whole circuit at ss -40 C, too long for
 # CI; its result is recorded in the datasheet.
-seeded: rtl
+seeded: rtl layout
 	$(SIGNOFF) sim signoff/ldo.toml system --corner ss_1v70_m40 --samples 10
 
 # ----------------------------------------------------------------------------
@@ -74,7 +74,7 @@ space := $(empty) $(empty)
 
 # One call runs every bench at every corner, two at a time, and judges them
 # all before it returns, so a miss does not stop the record.
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p $(BUILD)
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 \
 	  --corner $(subst $(space),$(comma),$(strip $(CROSSINGS_CORNERS))) \

@@ -116,6 +116,20 @@ proc trunk_point {net x y kind} {
     lappend trunk_points [list $net $x $y $kind]
 }
 
+# Track order in every channel. The gate and the amplifier's input are kept
+# off n1 and d2 by supply tracks, because coupling between them measurably
+# cut the Cf loop's phase margin at 10 mA.
+set track_order {ca_in d2 vin vss gate pc1 pc2 d1 pdiode pcc vcas shift
+                 sched_g sched_d replica shunt ib_core vout load_sense n1}
+
+proc order_tracks {nets} {
+    global track_order
+    lsort -command {apply {{a b} {
+        global track_order
+        expr {[lsearch $track_order $a] - [lsearch $track_order $b]}}}} \
+        [lsort -unique $nets]
+}
+
 # unit: {name model w l drain gate source} or {name res length end1 end2}
 proc draw_row {units x0 ytop gap} {
     global row_right
@@ -226,7 +240,7 @@ proc draw_row {units x0 ytop gap} {
     }
 
     # source and drain channel above the row
-    set sd_nets [lsort -unique [lmap t $terminals {
+    set sd_nets [order_tracks [lmap t $terminals {
         if {[lindex $t 3] ne "sd"} continue; lindex $t 0}]]
     set channel_bottom [expr {$yc + $ring_top + 0.6}]
     set index 0
@@ -237,7 +251,7 @@ proc draw_row {units x0 ytop gap} {
     set sd_top [expr {$channel_bottom + 0.4 + $index * 0.8}]
 
     # gate channel below the row
-    set gate_nets [lsort -unique [lmap t $terminals {
+    set gate_nets [order_tracks [lmap t $terminals {
         if {[lindex $t 3] ne "gate"} continue; lindex $t 0}]]
     set channel_top [expr {$yc - $ring_top - 0.6}]
     set index 0
@@ -521,8 +535,8 @@ set right_edge $row_right
 foreach point $trunk_points {
     set right_edge [expr {max($right_edge, [lindex $point 1])}]
 }
-set trunk_nets {ca_in vin vss gate vout ib_core load_sense sched_d pdiode pcc
-                vcas pc1 pc2 n1 d1 d2 shift sched_g replica shunt}
+set trunk_nets {ca_in vin gate vss vout ib_core load_sense sched_d pdiode pcc
+                vcas pc1 pc2 d1 d2 n1 shift sched_g replica shunt}
 array set trunk_width {vin 2.0 vss 2.0}
 set x [expr {$right_edge + 3.0}]
 foreach net $trunk_nets {
