@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * ldo_loop brings both loop breaks out (vfb_div/vfb_amp for the outer loop,
 * vout/cf_top for the fast loop). ldo_top joins them. The capacitors below
-* are estimated wire loads between the blocks, not design components.
+* are estimated wire loads between the blocks, not design components. Wiring inside
+* the drawn core comes with its extraction.
 
 .subckt ldo_loop vin vss vout vref test_en check sink_en cmp_lo cmp_hi load_hi
 + vfb_div vfb_amp cf_top
@@ -23,14 +24,12 @@ xsink  vin vss vout test_en sink_en ib_sink load_sink
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* gate: 150 um of met2 from the amplifier to the pass array
+* gate: 150 um of met2 from the error amplifier to the core
 cw_gate   gate     vss 30f
 * vfb and the sense taps: 200 um from the divider
 cw_vfb    vfb_amp  vss 20f
 cw_slo    sense_lo vss 20f
 cw_shi    sense_hi vss 20f
-* cf_top: Cf sits beside the pass array
-cw_cf     cf_top   vss 5f
 * vout: the strap from the pass array to the bank is the capacitors' own
 cw_vout   vout     vss 50f
 * bias lines: 300 um each

@@ -6,9 +6,9 @@
 # Sizes still open
 # ----------------------------------------------------------------------------
 
-set rf_length      52
+set rf_length      62
 set rsh_length     5
-set cf_side        18
+set cf_side        16.6
 set mf1_units      6
 set mf2_units      8
 set replica_units  4
