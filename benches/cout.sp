@@ -1,4 +1,8 @@
 * LDO150 capacitance on vout
+* ----------------------------------------------------------------------------
+* cout.sp               capacitance on vout, regulator unpowered
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 
 * Unpowered, so the bank and the junctions on vout are all that is seen.

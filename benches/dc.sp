@@ -1,4 +1,8 @@
 * LDO150 output voltage over load
+* ----------------------------------------------------------------------------
+* dc.sp                 output voltage over load
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 .include $ROOT/benches/common.inc
 

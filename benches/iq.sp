@@ -1,4 +1,8 @@
 * LDO150 quiescent current, test mode off
+* ----------------------------------------------------------------------------
+* iq.sp                 quiescent current, test mode off
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 .include $ROOT/benches/common.inc
 

@@ -1,4 +1,8 @@
 * LDO150 load step 0.1 to 10 mA, 100 ns edges
+* ----------------------------------------------------------------------------
+* load_step.sp          load step 0.1 to 10 mA and release
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 .include $ROOT/benches/common.inc
 

@@ -1,4 +1,8 @@
 * LDO150 output noise at 10 mA
+* ----------------------------------------------------------------------------
+* noise.sp              output noise at 10 mA
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 
 * supply as in common.inc, with an AC value so that .noise has an input

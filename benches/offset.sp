@@ -1,4 +1,8 @@
 * LDO150 output offset from mismatch
+* ----------------------------------------------------------------------------
+* offset.sp             output offset from mismatch
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 .include $ROOT/benches/common.inc
 

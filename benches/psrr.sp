@@ -1,4 +1,8 @@
 * LDO150 supply rejection at 10 mA
+* ----------------------------------------------------------------------------
+* psrr.sp               supply rejection at 10 mA
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 
 * supply as in common.inc, with the AC stimulus in the source

@@ -1,4 +1,8 @@
 * LDO150 loop gain at both breaks, Tian double injection
+* ----------------------------------------------------------------------------
+* stability.sp          loop gain at both breaks, Tian injection
+* ----------------------------------------------------------------------------
+
 .include $ROOT/circuit/ldo_top.spice
 .include $ROOT/benches/common.inc
 
