@@ -72,23 +72,32 @@ the SKY130 kit under `$PDK_ROOT`):
 | Main job: the whole circuit from power-up through one self-test at tt | `make typical` |
 | Tests: measurement tests, then `signoff run` on every configuration | `make test` |
 
-`.ci/run` installs numpy and pytest into `build/venv`, puts it first on
-PATH and calls `make test`. On a fresh machine, run `bash .ci/run` once (or
-install those two packages) before `make test`.
+`.ci/run` installs numpy, pytest and matplotlib into `build/venv`, puts it
+first on PATH and calls `make test`. On a fresh machine, run `bash .ci/run`
+once (or install those three packages) before `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine
 (`signoff help`). A run is signed off only when its last line is
 `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`. The first cut is open: see `signoff/pending` for every
+`signoff/pending`. The design is open: see `signoff/pending` for every
 unmet row with its best figure and every part not built yet.
 
 The whole of `.ci/run` took 1 min 51 s on 8 cores (clean clone, empty
 HOME), of which `signoff run` with its two planted faults took about 1.5 min.
 
-Other targets: `make rtl` builds the sequencer for ngspice's `d_cosim`,
-`make plots` redraws the datasheet plots from the last sign-off run,
-`make seeded` runs ten mismatch samples of the whole circuit at ss -40 C, and
-`python3 benches/blocks/run.py DECK CORNER` runs one block testbench.
+Other targets are listed below.
+
+| Target | Purpose |
+|---|---|
+| `make rtl` | Builds the sequencer for ngspice's `d_cosim` |
+| `make layout` | Draws the core in Magic from `layout/ldo_core.tcl` into `build/layout/ldo_core.gds` |
+| `make crossings` | Runs each block's shortest bench at the crossing corners and writes the record to `build/crossings.txt` |
+| `make seeded` | Runs ten mismatch samples of the whole circuit at ss -40 C (outside CI) |
+| `make plots` | Redraws the datasheet plots from the last sign-off run (needs matplotlib, for example `make plots PYTHON=build/venv/bin/python` after `.ci/run`) |
+
+Any single bench, the block benches included, runs at one corner with
+`signoff sim signoff/ldo.toml BENCH --corner CORNER`, for example
+`signoff sim signoff/ldo.toml sink_block --corner ss_1v70_85`.
 
 ## Documents
 
