@@ -1,10 +1,15 @@
 LDO150 design notes
 ===================
 
-Each note records one design failure met while the first cut was built, with
-its cause and the fix that was taken. Figures come from schematic
-simulations in ngspice with the SKY130 models; the run that gave each one is
-named.
+Each note records one design failure met while LDO150 was built, with its
+cause and the fix that was taken. Figures come from ngspice simulations with
+the SKY130 models, and the run that gave each one is named. Notes 1 to 9
+were met on the first cut and describe it as it then stood (a 20 uA input
+stage, Cf 0.65 pF and Cf3 on the gate), in schematic runs. Notes 10 to 16
+were met on the changed core in single-bench ``signoff sim`` runs on the
+schematic, before the core's layout was put into the benches. Notes 17 to 20
+come from the self-test blocks and the reference (schematic), and notes 21
+and 22 from the drawn core.
 
 1. Folding node collapse in the error amplifier
 -----------------------------------------------
@@ -40,31 +45,34 @@ from repeated identical unit instances.
 4. Adaptive bias through the sense device
 -----------------------------------------
 
-LDO150 architecture, section 3, biases the current amplifier partly from a
-1:1000 sense PMOS. Above the pole at ca_in (gm1/Cf), Cf holds ca_in, so a
-bias step into n1 flows through Rf and raises n1 by the step times Rf. Mf2
-then pulls the gate down by (gm1 Rf - 1) times the step and the sense current
-rises further, which is a positive loop. With the sensed bias the loop
-oscillated at 1 mA and 10 mA (small load steps at tt, ideal bias currents).
+The first version of LDO150 architecture, section 3, biased the current
+amplifier partly from a 1:1000 sense PMOS. Above the pole at ca_in (gm1/Cf),
+Cf holds ca_in, so a bias step into n1 flows through Rf and raises n1 by the
+step times Rf. Mf2 then pulls the gate down by (gm1 Rf - 1) times the step
+and the sense current rises further, which is a positive loop. With the
+sensed bias the loop oscillated at 1 mA and 10 mA (small load steps at tt,
+ideal bias currents).
 
 A filter in the sense path (100 kohm and 0.2 pF, then 1 Mohm) did not help:
 the 10 mA operating point still oscillated at every corner (10 mA small-step
 transients of the cascoded core, both filters). The cause is that a larger
 stage current raises gm1 Rf, and with it the current gain, while the pole at
 n1 (Rf times the gate capacitance of Mf2) stays where it is. The sensed bias
-was therefore removed. The current amplifier runs on a fixed 20 uA input
-stage and 40 uA output stage, and the Cf loop's margin at 10 mA is short of
-the limit (pending). A sensed bias can only help once the n1 pole lies well
-above the 10 mA crossover, which needs a smaller Mf2 (short channel) or Rf
-that scales with 1/gm1.
+was therefore removed, and the current amplifier ran on a fixed 20 uA input
+stage and 40 uA output stage, with the Cf loop's margin at 10 mA short of
+the limit. A sensed bias can only help once the n1 pole lies well above the
+10 mA crossover, which needs a smaller Mf2 (short channel) or Rf that scales
+with 1/gm1. The changed core keeps the bias fixed and lets the sense
+current lower Rf instead, through a shunt across it, so the gain falls with
+load (notes 12 and 14).
 
 5. Input pole of the current amplifier
 --------------------------------------
 
 With Cf = 1 pF and 5 uA in Mf1, the pole at ca_in was near 16 MHz, below the
 Cf-loop crossover, and the loop rang at 0.1 mA with a peak of 5 dB (Tian
-break at tt, ideal bias currents). Mf1 now carries 20 uA, Cf is 0.65 pF and
-Rf 13 kohm.
+break at tt, ideal bias currents). Mf1 was raised to 20 uA, with Cf 0.65 pF
+and Rf 13 kohm. The changed core runs Mf1 at 30 uA with Cf 0.55 pF.
 
 6. Gate capacitance against the transient
 -----------------------------------------
@@ -74,7 +82,8 @@ capacitance, so a capacitor Cf3 from gate to vin lowers it. Cf3 of 16 pF
 brought both breaks near 45 degrees at every corner, but the gate then
 slewed so slowly that the undershoot grew to 243 to 504 mV and the self-test
 failed at every corner (load_step and system benches, all five corners).
-Cf3 is 5 pF. The phase margins that this leaves short are pending.
+Cf3 was set to 5 pF, which left the phase margins short. The changed core
+has no Cf3, because its gain schedule holds the 10 mA crossover (note 14).
 
 7. Pass device at fast and hot with no load
 -------------------------------------------
@@ -106,3 +115,179 @@ now opens the outer loop for AC during the Cf-break runs (a large inductor
 in series with the amplifier input and a large capacitor to ground, so the
 operating point is unchanged), the way nested loops are analysed inner loop
 first.
+
+10. Class-AB drive coupled from n1
+----------------------------------
+
+The changed core was first built with a class-AB gate drive. A PMOS pull-up
+and an NMOS pull-down had their gates coupled from n1 through 1 pF, each
+biased through 160 kohm at 1 uA of rest current. They made the step worse
+(load_step bench). The table below compares the core with and without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot, with drive
+     - Overshoot, with drive
+     - Undershoot, without
+     - Overshoot, without
+   * - tt
+     - 35.3 mV
+     - 57.4 mV
+     - 32.9 mV
+     - 51.2 mV
+   * - ff 85 C
+     - 57.0 mV
+     - 71.2 mV
+     - 51.5 mV
+     - 61.2 mV
+
+Their rest currents did not balance either (3.0 against 1.6 uA at ff 85 C).
+Rf holds n1, which swings only 15 to 35 mV during the step, so an
+exponential device coupled to n1 gains little. Both paths were removed.
+Once the DC servo of note 15 was in, a pull-up alone was tried again and
+raised the release overshoot at ss 85 C from 64 to 70 mV, so it was not
+kept. The gate is pulled down by Mf2 and pulled up by the 40 uA cascoded
+sources and the error amplifier.
+
+11. Gate headroom at fast and hot
+---------------------------------
+
+At ff 85 C and 0.1 mA of load, vout sat at 1.571 V. The PMOS
+cascodes were biased by a long LVT diode (L = 4 um), which held their
+sources 0.47 V below vin, and the gate could not rise far enough to turn
+the pass device down. The NMOS cascodes at L = 0.15 um also let Mf2 carry
+9% more than Mf1, because their drains sat 57 mV apart. The cascode bias
+diode is now L = 1.5 um and the NMOS cascodes L = 0.5 um, which holds Mf2
+within 1% of Mf1.
+
+12. Gain schedule at slow and cold
+----------------------------------
+
+The first gain schedule was starved at ss -40 C and 1.70 V. Its level
+shifter and cascode were standard-Vt, and its diode was a standard-Vt
+device with body effect, so the stack needed about 1.95 V. The sense drains
+sat within 40 mV of vin, the shunt stayed weak, and pm_cf at 10 mA was 14
+to 31 degrees (stability bench). The level shifter, the diode and the shunt
+are now LVT devices and the cascode is four times wider, which brought pm_cf
+at that point to 57.7 degrees.
+
+13. Divider pole at the outer crossover
+---------------------------------------
+
+vfb sees the divider's 40 kohm Thevenin resistance, and with the 0.25 pF of
+the error amplifier's input pair it made a pole near 16 MHz, at the outer
+loop's crossover. pm_outer at 10 mA was 41.5 degrees at tt (stability
+bench). A 1 pF feed-forward MIM capacitor from vout to vfb removes the pole
+from the loop, and pm_outer rose to 76.8 degrees.
+
+14. Replica and shunt sizing
+----------------------------
+
+The diode that sets the shunt's gate first sat on a one-unit replica of
+ca_in. The replica's voltage rose with the sense current, so the shunt grew
+too strong at fast process and pm_outer at 10 mA, ff -40 C, was -3.6
+degrees. At low loads the shunt did too little, because it acted only above
+3 mA, and pm_cf at 1 mA was 5 to 14 degrees (stability_mid bench). The
+replica now runs at Mf1's current density (four Mf1 units at 5 uA each),
+the shunt is four times the diode, a 5 um Rsh in series caps it, and Cf is
+0.55 pF. pm_cf was then 48 degrees or more at every load and corner
+(stability and stability_mid benches).
+
+15. Output offset and supply rejection
+--------------------------------------
+
+With Mf1 and Mf2 in W = 2, L = 0.15 um units, the output sigma was 20.7 mV
+(offset bench, 30 samples at ss -40 C), because their DC current mismatch
+reaches vout as that current over gm_ea. PSRR at 1 kHz was 31.5 to 38.9 dB
+(psrr bench). The gate was held mostly by the vss-referenced Mf2 branch
+(about 280 kohm), while the pass device's gm times ro, about 6.6 at 10 mA,
+asks the gate to move 1.15 times vin to hold vout still. Three changes were
+tried without success:
+
+- longer NMOS cascodes, which gained 0.3 dB and rang,
+- a cascoded source for vcas, which changed nothing,
+- input devices at L = 0.25 um, which gained 2.6 dB but lowered pm_cf to
+  45.6 degrees.
+
+The fix is a slow DC servo in the error amplifier. An NMOS pair (W = 20,
+L = 4 um) at 1.2 uA of tail drives a PMOS mirror with 5 pF to vin, and
+eight PMOS units feed the gate against a 5 uA sink. Its DC transconductance
+is about a hundred times gm_ea, so the gate's DC current mismatch costs
+microvolts at vout, and the loop gain at 1 kHz rises with it. The output
+sigma fell to 2.5 mV and PSRR at 1 kHz rose to 59 to 69 dB.
+
+16. Release overshoot at the hot corners
+----------------------------------------
+
+The release overshoot stayed at the 60 mV project row at the hot corners
+(load_step bench). It was 60.2 mV at ss 85 C, and 59.5 mV with Rf raised
+from 34 to 40 kohm. With the servo it grew to 61 to 64 mV, because the
+servo's slow correction leaves vout about 7 mV low at 10 mA and the
+overshoot is measured from there. A larger servo input resistor or a
+smaller servo pair changed nothing. The overshoot row is listed as unmet.
+
+17. Self-test sink spread and edges
+-----------------------------------
+
+A sink of plain high_po spread from -15% to +23% of 9.9 mA over the
+corners (system bench), outside the 15% row. The step now passes narrow
+poly (0.35 um), with a third of the current through the emitter junctions of
+substrate PNPs, and holds 8.7 to 11.0 mA with vout held.
+
+In the system bench the sink's edges are stretched by the regulator's own
+dip, because the sink current follows vout. The edges are therefore judged
+on the sink alone with vout held (sink_block bench) as well as in the
+system.
+
+18. Comparator chatter on a slow input
+--------------------------------------
+
+With the sequencer's load on its output, the high comparator chattered on a
+slowly falling input (window_block bench, 10 mV/us ramp). Its 3 to 5 mV of
+hysteresis does not cover the kickback of its own output edge. It was left
+as it is, because every step of the test acts on the first high that it
+sees, and further edges do not change the verdict. The bench prints the
+edges seen on each ramp.
+
+19. Reference start-up and spread
+---------------------------------
+
+The first start-up kicked the reference through a capacitor and needed a
+fast ramp. A static inverter now watches nbias and holds the start-up
+device on while the reference is dead, with 0.1 to 0.27 uA standing. On a
+100 ms ramp the start-up device acts only at the cold corners. At the hot
+ones the reference leaves its zero state by itself from about 0.2 V of vin
+(startup bench).
+
+The reference current goes roughly as 1/(mu R^2), so its spread is set by
+the resistor. With high_po it was -27% to +34% over the corners, and with
+n-diffusion, which tracks the mobility, it is -16% to +16% (bias bench).
+
+20. Ideal load in the start-up bench
+------------------------------------
+
+The start-up bench first loaded vout with an ideal 0.1 mA source, which
+pulled vout to -0.5 V while the regulator was off. The load is now a high_po
+resistor (0.1 mA at 1.50 V, no current at 0 V).
+
+21. Coupling in the drawn core
+------------------------------
+
+In the first drawn core the gate track ran beside n1 and d2, and ca_in
+beside n1. They coupled 13 to 14 fF, and pm_cf at 10 mA fell from 55.5
+degrees on the schematic to 38.1 degrees extracted (stability bench, with
+the earlier Cf and Rf). A fixed track order with supply tracks between these
+nets brought the extracted figure to 44.2 degrees.
+
+22. Layout faults in the drawn core
+-----------------------------------
+
+The first builds of the drawn core had the faults below, found by its DRC
+and LVS and all fixed in the layout script:
+
+- a row channel over the vout bus, which shorted vin to every port,
+- tracks cut short by a trunk band placed from the terminal's x position,
+- resistor pad offsets and missing via1,
+- metal2 spacing, metal3 area and nwell spacing errors.

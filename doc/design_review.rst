@@ -1,14 +1,18 @@
 LDO150 design review
 ====================
 
-The plan was reviewed twice against the specification before design work.
-Each finding below is a failing case that the reviewers worked through, with
-its severity, the fix taken (or the reason for none) and the test or run that
-covers it. "Pending" means that the run exists and its row is listed in
-signoff/pending as unmet, or that the part is not built yet.
+LDO150 was checked four times against the specification and the locked
+limits: twice on the plan before design work, once on the first cut and once
+on the changed core of LDO150 architecture, section 3. Each finding below is
+a failing case with its severity, the fix taken (or the reason for none) and
+the test or run that covers it. "Pending" means that the run exists and its
+row is listed in signoff/pending as unmet, or that the part is not built
+yet.
 
 1. First review
 ---------------
+
+The findings of the first reading of the plan are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +30,9 @@ signoff/pending as unmet, or that the part is not built yet.
      - Window from the limits: trips at 1.333 V (sense_lo, 15/20 of vout) and
        1.667 V (sense_hi, 12/20), both against the 5/6 ladder tap (1.000 V).
      - system bench, every corner (rows function_typical and function). The
-       seeded system run at ss -40 C has not been run yet (pending).
+       seeded system run at ss -40 C (``make seeded``, ten samples, outside
+       CI) was run on the first cut and passed 8 of 10. It is recorded in
+       the datasheet, section 5.
    * - F2
      - A sink mirrored from the constant-gm current varies from 5.5 to 17 mA
        over corners.
@@ -47,19 +53,24 @@ signoff/pending as unmet, or that the part is not built yet.
      - The Cf loop closed inside the drawn leaf, so no probe could break it
        on the extracted netlist.
      - high
-     - cf_bot and ca_in are separate pins of ldo_core, joined in ldo_top;
-       ldo_loop brings both breaks out.
-     - stability bench on ldo_loop at both breaks. LVS with the pins apart
-       comes with the drawn core (pending).
+     - Cf's top plate is the pin cf_top of ldo_core, which ldo_top joins to
+       vout. ldo_loop brings both breaks out, and the fast-loop break at
+       cf_top cuts every capacitive path into the gate drive.
+     - stability bench on ldo_loop at both breaks, on the extracted core.
+       LVS of the drawn core with cf_top a pin of its own.
    * - F5
      - At 10 mA, ff -40 C, the Cf loop crosses near the current amplifier's
        poles.
      - high
-     - Not taken as planned. The sensed bias formed a positive loop through
-       Rf (design note 4). The current amplifier runs on a fixed 20 and 40 uA,
-       and Cf3 (5 pF) lowers the crossover.
-     - stability bench, rows pm_cf and pm_cf_mid. pm_cf at 10 mA is short of
-       45 degrees (pending).
+     - Not taken as planned, because a bias taken from the sense device
+       formed a positive loop through Rf (design notes, section 4). The
+       current amplifier runs on a fixed 30 and 40 uA, and its gain falls
+       with load instead. Two 1:1000 sense devices turn on a shunt across
+       Rf, which falls from 40 kohm at 0.1 mA to about 4 kohm at 10 mA, so
+       the crossover stays below the poles without Cf3. The DC error of the
+       current amplifier is taken up by the error amplifier's DC servo.
+     - stability bench, rows pm_cf (0.1 and 10 mA) and pm_cf_mid (0.3, 1
+       and 3 mA), every corner. offset bench, row mismatch.
    * - F6
      - A pass device sized at ss 85 C falls out of regulation at 10 mA, 1.70 V,
        cold.
@@ -67,12 +78,13 @@ signoff/pending as unmet, or that the part is not built yet.
      - Pass device sized at ss -40 C (800/0.18 um, 10 mA at 0.2 V drop with
        the gate at 0.43 V).
      - dc bench, row regulation, ss -40 C at 1.70 V. The core's dropout row
-       comes with the drawn core (pending).
+       on the extracted core at ss -40 C and ss 85 C.
    * - F7
      - The high comparator at 1.20 V common mode has no headroom at ss -40 C.
      - high
      - Both comparators work near 1.0 V; check switches use LVT devices.
-     - system bench at ss -40 C; window_comp block testbench at every corner.
+     - system bench at ss -40 C and at the crossings. window_block bench,
+       rows comparator_trip_lo and comparator_trip_hi, every corner.
    * - F8
      - A 12 uA ladder on vref drops vout 15 mV for each kohm of source
        impedance.
@@ -99,6 +111,8 @@ signoff/pending as unmet, or that the part is not built yet.
 2. Second review
 ----------------
 
+The findings of the second reading of the plan are listed below.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 33 7 30 25
@@ -115,9 +129,10 @@ signoff/pending as unmet, or that the part is not built yet.
      - Each comparator output sets an asynchronous capture flop, cleared
        through arm, check and the first 8 cycles of quiet, whose output is
        synchronised as well as the level.
-     - Planted fault cf_weak (Cf a hundred times too small) must make the
-       system bench return pass = 0 at tt. The 40 ns pulse is shown by the
-       co-simulation testbench benches/blocks/selftest_cosim_glitch_tb.sp.
+     - Planted fault cf_weak (Cf typed as a 5 um square, about eleven times
+       too small for the present 16.6 um one) must make the system bench
+       return pass = 0 at tt (row function_typical). The 40 ns excursion is
+       run by the sequencer_glitch bench (row sequencer_glitch_fail).
    * - R2
      - load_hi is never required to be low, so a 4 mA VCO load or a stuck
        load_hi hides a dead sink.
@@ -142,6 +157,203 @@ signoff/pending as unmet, or that the part is not built yet.
    * - R5
      - A slow sink edge makes the step too gentle to expose a bad part.
      - medium
-     - The sink current's 10 to 90% edges must lie within 100 ns +-30% at
-       every corner, on both edges.
+     - The sink current's 10 to 90% edges must lie within 80 to 130 ns at
+       every corner, on both edges (the lower bound was 70 ns until D4).
      - system bench, project rows selftest_sink_rise and selftest_sink_fall.
+
+3. Review of the first cut
+--------------------------
+
+The first cut (every block as first-cut transistors, the sequencer in
+co-simulation, a bench for every row) was read through, run from a clean
+clone through CI, probed by two runs on a scratch copy of the circuit that
+changed one thing at a time, and run through benches kept outside the
+project. The findings that needed work are listed below. The first-cut
+figures in this table are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The fast loop could not carry the step. The gate carried 6.4 pF, 5 pF
+       of it Cf3, and the step dragged the gate about 250 mV through it, so
+       the undershoot was 176 mV at tt and 211 mV at ss 85 C. Cf3 held the
+       10 mA Cf-loop crossover below the current amplifier's poles. Without
+       Cf3 the dip fell to 39 to 60 mV, but pm_cf at 10 mA was -29 to -67
+       degrees, and no fixed-bias setting of the core met both rows.
+     - high
+     - The current amplifier's gain falls with load (a shunt across Rf
+       driven from two sense devices), Cf3 is removed and the fast-loop
+       break sits at Cf's top plate (LDO150 architecture, section 3). The
+       class-AB gate drive of that section was built and removed, because
+       it made the step worse (design notes, section 10).
+     - load_step bench, rows undershoot and settling. stability bench, rows
+       pm_outer and pm_cf. stability_mid bench, rows pm_outer_mid and
+       pm_cf_mid. Every corner.
+   * - C2
+     - At 0.1 mA the Cf-break margin was read with the outer loop opened for
+       AC, while both loops cross near 2 to 3 MHz (2.84 and 2.17 MHz at tt).
+       The 95 degrees printed there belonged to a loop that never runs
+       alone, and the closed system's damping was nearer the outer loop's
+       28 degrees.
+     - high
+     - Both breaks are kept. The damping bench adds a check that needs no
+       break (output impedance peaking with both loops closed) at 0.1,
+       0.3, 1, 3 and 10 mA.
+     - damping bench, its project row, every corner.
+   * - C3
+     - The release was never judged. The tt load-step plot showed 1.72 V
+       (220 mV over) with ringing on the 10 to 0.1 mA edge, while the
+       self-test window assumes at most 60 mV of overshoot.
+     - high
+     - A project row, overshoot, holds the overshoot on release to at most
+       60 mV.
+     - load_step bench, row overshoot, every corner. The row is over its
+       limit at the hot corners in the schematic runs (design notes,
+       section 16).
+   * - C4
+     - A class-A pull-up on the pass gate turns periodic load ripple into a
+       shift of the mean output, because the gate is pulled down hard and
+       pulled up slowly. The ring VCO that LDO150 supplies draws a periodic
+       current.
+     - high
+     - Not taken as planned. A class-AB pull-up coupled from n1 was built
+       and removed (design notes, section 10), so the pull-up is still the
+       40 uA cascoded sources and the error amplifier. The rectification is
+       judged instead by the ripple bench, a periodic load over the VCO's
+       frequencies with the mean output held to the regulation window.
+     - ripple bench, its project row, every corner.
+   * - C5
+     - The start-up's kick node reached only 10 to 29 mV on ramps of 100 ms
+       or slower, so the reference started from leakage. The start-up
+       bench's ideal 0.1 mA load drove vout to -0.5 V while the regulator
+       was off.
+     - medium
+     - Static start-up: an inverter watching nbias, which does not depend on
+       the ramp rate. The start-up bench is loaded by a high_po resistor
+       (0.1 mA at 1.50 V, no current at 0 V) and has a 100 ms ramp.
+     - startup bench, row startup (1 us, 1 ms and 100 ms ramps). bias
+       bench, row bias_spread, after 1 us and 100 ms ramps and a dead
+       start.
+   * - C6
+     - The comparator outputs entered the co-simulation bridges with no
+       load, while the sequencer's outputs saw 200 ohm and 20 fF.
+     - medium
+     - Each comparator output drives 200 ohm of wire into its capture flop's
+       clock and a synchroniser's input (23.8 fF in all).
+     - system bench, rows function_typical and function. window_block bench
+       with the same load.
+   * - C7
+     - Two files under build/ were committed with this machine's kit path,
+       and the block runner had that path as its default. The runner also
+       rebuilt the kit's model header by hand beside ``signoff sim``.
+     - medium
+     - The build/ files and the block runner are removed. Block benches are
+       benches of the main configuration, and the crossings run through
+       ``signoff sim`` on a configuration of the project's own.
+     - CI (``make test``). The crossings record of ``make crossings``.
+   * - C8
+     - The sink current and its edges were read from the supply current,
+       which includes the loop's own response.
+     - medium
+     - The system bench reads the sink on its own branch (the switch
+       current less the substrate PNP collectors). The sink_block bench
+       judges the sink alone with vout held.
+     - system bench, rows selftest_sink, selftest_sink_rise and
+       selftest_sink_fall. sink_block bench, rows sink_block_step,
+       sink_block_rise and sink_block_fall.
+   * - C9
+     - Stale or false statements: a weak Cf "a hundred times" too small, the
+       seeded run called not run, load_hi at "about 3 mA" (it trips at 0.6
+       to 1.4 mA), the review table saying that people did the work, a
+       citation of the plan by file name, and pending figures that differed
+       from the run.
+     - low
+     - Corrected in this document (F1, F4 to F7, R1, R5 and the opening
+       text) and in the design notes, which now cover the changed core. The
+       datasheet is outside this correction and still carries the first-cut
+       figures and the 3 mA load_hi threshold.
+     - Reading of this document and the design notes.
+   * - C10
+     - ``make plots`` needs matplotlib, which ``.ci/run`` did not install,
+       and ten decks lacked the ruled banner.
+     - low
+     - ``.ci/run`` installs matplotlib into its venv. Every deck in
+       benches/ carries the banner.
+     - ``.ci/run`` on a fresh clone, then ``make plots``.
+
+4. Review of the changed core
+-----------------------------
+
+The change of LDO150 architecture, section 3 (gain falling with load, Cf3
+removed, class-AB gate drive, fast-loop break where every capacitive path
+leaves vout) was read against the specification, the locked limits and the
+plan. Each finding was checked against the plan and the figures of the
+probe runs on the first cut, and is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The new DC currents into the gate were not in the mismatch budget. A
+       DC current error at the gate moves vout by 1.25/gm_ea (3.6 mV per
+       uA). With three matched pairs a path near cut-off, each off by about
+       25% at -40 C, 2 uA of rest current a path adds 4.4 mV, and a 1 um2
+       Mf1/Mf2 pair adds 3.6 to 14 mV against 1.9 mV budgeted. The probe's
+       best point sat 34 to 51 mV high at 0.1 mA.
+     - high
+     - The budget is met neither by sub-uA rest currents nor by AC coupling.
+       The class-AB paths are removed, and the error amplifier carries a
+       slow DC servo whose DC transconductance is about a hundred times
+       gm_ea, so the DC current mismatch at the gate no longer sets the
+       output offset (design notes, section 15).
+     - offset bench, row mismatch (30 samples, ss -40 C, 1.70 V).
+       ``make seeded``.
+   * - D2
+     - A pull-down path whose PMOS sensing device has its gate held to vout
+       by its capacitor sees vin ripple across its Vsg and injects it into
+       the gate. At 1 uA of rest current and -40 C that is 25 to 36 uS, for a
+       PSRR of 18 to 21 dB at 100 kHz against 20 dB, and of 18 dB at 1 kHz
+       against 40 dB with a bias corner below 1 kHz.
+     - high
+     - The drive paths are removed, so no vin-referenced device on the gate
+       has its own gate held to vout. The servo's output devices have their
+       gates held to vin by 5 pF.
+     - psrr bench, rows psrr_1k and psrr_100k, every corner.
+   * - D3
+     - At 10 mA, ss -40 C and 1.70 V the pass device is in triode (gm/gds
+       0.5 to 0.7), while a sense device with its drain on a diode stays
+       saturated and reports 1.5 to 1.8 times the pass current. The
+       scheduled gain then falls further and the fast loop may lose its
+       crossover. The outer crossover also moves five times with load.
+     - high
+     - The schedule's two sense devices have their drains held near vout by
+       an LVT PMOS cascode whose gate sits one Vsg below vout, so they
+       follow the pass device into triode. Rsh caps the shunt, which limits
+       the rise of the outer crossover as Rf falls.
+     - stability bench, rows pm_outer and pm_cf at ss -40 C, 10 mA.
+       damping bench at the same point. Rows pm_outer_mid and pm_cf_mid,
+       so both breaks are judged at five loads.
+   * - D4
+     - The self-test window's 25 mV margin assumes the undershoot row's
+       100 ns ramp, but the sink's edge rows allowed 70 ns (10 to 90%). A
+       faster edge deepens the dip by 1.2 to 1.4 times, so a good part can
+       reach 1.329 V, under the 1.333 V trip.
+     - medium
+     - Sink edges 80 to 130 ns (10 to 90%), never faster than the row's
+       100 ns ramp.
+     - system bench, project rows selftest_sink_rise and
+       selftest_sink_fall. sink_block bench, rows sink_block_rise and
+       sink_block_fall.
