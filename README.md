@@ -13,10 +13,10 @@ output, and a SystemVerilog sequencer returns one pass/fail bit.
  vin ─────┬───────────────┬──────────────────────────────┬──────────────┐
      ┌────┴─────┐   ┌─────┴──────┐  gate   ┌─────────────┴─────────────┐│
      │ bias_gen │──►│ error_amp  │────────►│ ldo_core                  ││
-     └────┬─────┘   └──▲──────▲──┘         │ pass PMOS, current        ││
-          │ bias       │vref  │vfb  ┌─────►│ amplifier (ca_in),        ││
-          │            │      │     │      │ Cf (cf_bot), Cf3          ││
-          │            │  ┌───┴─────┴──┐   └──────┬──────────┬─────────┘│
+     └────┬─────┘   │ + DC servo │         │ pass PMOS, sense PMOS,    ││
+          │ bias    └──▲──────▲──┘         │ current amplifier with    ││
+          │            │vref  │vfb         │ gain schedule, Cf (cf_top)││
+          │            │  ┌───┴────────┐   └──────┬──────────┬─────────┘│
           │            │  │ fb_divider │◄─────────┤ vout     │ load_sense│
           │            │  └──┬──────┬──┘          │          │           │
           │            │  sense_lo sense_hi  ┌────┴─────┐ ┌──┴─────────┐ │
