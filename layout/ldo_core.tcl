@@ -116,6 +116,11 @@ proc trunk_point {net x y kind} {
     lappend trunk_points [list $net $x $y $kind]
 }
 
+# The current amplifier's own nodes never reach the trunk band: their tracks
+# span only their terminals and meet on a short metal4 spine.
+set local_nets {n1 ca_in d1 d2 rf_mid shunt}
+set local_tracks {}
+
 # Track order in every channel. The gate and the amplifier's input are kept
 # off n1 and d2 by supply tracks, because coupling between them measurably
 # cut the Cf loop's phase margin at 10 mA.
@@ -262,24 +267,16 @@ proc draw_row {units x0 ytop gap} {
     set row_bottom [expr {$channel_top - 0.4 - $index * 0.72}]
 
     # stubs
-    array set leftmost {}
-    array set gate_leftmost {}
     foreach terminal $terminals {
         lassign $terminal net x y side
         if {$side eq "sd"} {
             set ty $track_y($net)
             rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
             via2 $x $ty
-            if {![info exists leftmost($net)] || $x < $leftmost($net)} {
-                set leftmost($net) $x
-            }
         } else {
             set ty $gate_track_y($net)
             rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
             via1 $x $ty
-            if {![info exists gate_leftmost($net)] || $x < $gate_leftmost($net)} {
-                set gate_leftmost($net) $x
-            }
         }
     }
 
@@ -305,12 +302,20 @@ proc draw_row {units x0 ytop gap} {
         }
     }
 
-    # tracks, ended at the trunks later
-    foreach net $sd_nets {
-        trunk_point $net [expr {$leftmost($net) - 0.2}] $track_y($net) sd
-    }
-    foreach net $gate_nets {
-        trunk_point $net [expr {$gate_leftmost($net) - 0.2}] $gate_track_y($net) gate
+    # tracks, ended at the trunks or spines later
+    global local_nets local_tracks
+    foreach {nets side ys} [list $sd_nets sd track_y $gate_nets gate gate_track_y] {
+        foreach net $nets {
+            set xs [lmap t $terminals {
+                if {[lindex $t 3] ne $side || [lindex $t 0] ne $net} continue; lindex $t 1}]
+            set ty [set ${ys}($net)]
+            if {$net in $local_nets} {
+                lappend local_tracks [list $net [tcl::mathfunc::min {*}$xs] \
+                    [tcl::mathfunc::max {*}$xs] $ty $side]
+            } else {
+                trunk_point $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $ty $side
+            }
+        }
     }
     return [expr {$row_bottom - 0.8}]
 }
@@ -380,11 +385,10 @@ set row_inputs [concat \
     [list [dummy $nsvt 2 0.15 vss]]]
 
 set row_schedule [list \
-    [list XMRR $nsvt 8 0.15 replica replica vss] \
-    [list XMDG $nlvt 1 0.15 sched_g sched_g replica] \
     [list XMSH $nlvt 4 0.15 shunt sched_g ca_in] \
-    [list XRF  res $rf_length  n1 ca_in] \
-    [list XRSH res $rsh_length n1 shunt]]
+    [list XRSH res $rsh_length shunt n1] \
+    [list XMRR $nsvt 8 0.15 replica replica vss] \
+    [list XMDG $nlvt 1 0.15 sched_g sched_g replica]]
 
 # ----------------------------------------------------------------------------
 # Top cell
@@ -508,10 +512,25 @@ set row_x0 [expr {-$pass_half - 0.2}]
 set row_right $sense_right
 set y [expr {$vout_bus_y1 - $bus_width - 1.5}]
 foreach {units gap} [list \
-        $row_sources 0 $row_cascodes 0 $row_pmos_bias 1 \
-        $row_nmos_bias 0 $row_nmos_cascodes 0 $row_inputs 0 $row_schedule 1] {
+        $row_pmos_bias 1 $row_nmos_bias 0 $row_sources 0 $row_cascodes 0 \
+        $row_nmos_cascodes 0 $row_inputs 0 $row_schedule 1] {
     set y [draw_row $units $row_x0 $y $gap]
 }
+
+# spines of the local nets
+array set spine_x [list \
+    ca_in [expr {$row_x0 + 4.0}] d1 [expr {$row_x0 + 8.0}] \
+    n1 [expr {$row_x0 + 11.5}] d2 [expr {$row_x0 + 18.0}]]
+
+# Rf in two series pieces, folded so that both ends come back to their
+# spines; netgen adds the lengths of series pieces.
+set rf_upper [expr {($rf_length + $spine_x(ca_in) - $spine_x(n1)) / 2.0}]
+set rf_lower [expr {$rf_length - $rf_upper}]
+set y [draw_row [list [list XRFa res $rf_upper n1 rf_mid]] \
+    [expr {$spine_x(n1) - 1.7325}] $y 1]
+set y [draw_row [list [list XRFb res $rf_lower ca_in rf_mid]] \
+    [expr {$spine_x(ca_in) - 1.7325}] $y 1]
+set spine_x(rf_mid) [expr {$spine_x(n1) + $rf_upper + 1.995}]
 set rows_bottom $y
 
 # ----------------------------------------------------------------------------
@@ -519,12 +538,41 @@ set rows_bottom $y
 # ----------------------------------------------------------------------------
 
 set cf_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cf_side l $cf_side]
-set cf_half_x [expr {$cf_side / 2.0 + 0.93}]
 set cf_half_y [expr {$cf_side / 2.0 + 0.2}]
-set cf_x [expr {$row_x0 + $cf_half_x}]
+set cf_x [expr {$spine_x(ca_in) - $cf_side / 2.0 - 0.67}]
 set cf_y [expr {$rows_bottom - 2.0 - $cf_half_y}]
 place $cf_cell $cf_x $cf_y
-trunk_point ca_in [expr {$cf_x + $cf_side / 2.0 + 0.67}] $cf_y cap
+
+# ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+# Each local track runs from its terminals to its net's spine; the ca_in
+# spine ends on Cf's lower plate. Shunt lies in one row and has none.
+
+set spine_ys(ca_in) [list $cf_y]
+foreach track $local_tracks {
+    lassign $track net xa xb y side
+    if {![info exists spine_x($net)]} {
+        rect metal3 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+        continue
+    }
+    set sx $spine_x($net)
+    set xa [expr {min($xa, $sx) - 0.2}]
+    set xb [expr {max($xb, $sx) + 0.2}]
+    if {$side eq "sd"} {
+        rect metal3 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+    } else {
+        rect metal2 $xa [expr {$y - 0.18}] $xb [expr {$y + 0.18}]
+        via2 $sx $y
+    }
+    via3 $sx $y
+    lappend spine_ys($net) $y
+}
+foreach net [array names spine_ys] {
+    set ys $spine_ys($net)
+    rect metal4 [expr {$spine_x($net) - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
+                [expr {$spine_x($net) + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
+}
 
 # ----------------------------------------------------------------------------
 # Trunks
@@ -535,8 +583,8 @@ set right_edge $row_right
 foreach point $trunk_points {
     set right_edge [expr {max($right_edge, [lindex $point 1])}]
 }
-set trunk_nets {ca_in vin gate vss vout ib_core load_sense sched_d pdiode pcc
-                vcas pc1 pc2 d1 d2 n1 shift sched_g replica shunt}
+set trunk_nets {vin gate vss vout ib_core load_sense sched_d pdiode pcc
+                vcas pc1 pc2 shift sched_g replica}
 array set trunk_width {vin 2.0 vss 2.0}
 set x [expr {$right_edge + 3.0}]
 foreach net $trunk_nets {
@@ -571,9 +619,6 @@ foreach point $trunk_points {
             rect metal3 $x [expr {$y - $bus_width / 2.0}] [expr {$tx + $trunk_half($net)}] [expr {$y + $bus_width / 2.0}]
             via_area via3 [expr {$tx - $trunk_half($net) + 0.1}] [expr {$y - $bus_width / 2.0 + 0.1}] \
                           [expr {$tx + $trunk_half($net) - 0.1}] [expr {$y + $bus_width / 2.0 - 0.1}]
-        }
-        cap {
-            rect metal4 [expr {$x - 0.24}] [expr {$y - 0.5}] $tx [expr {$y + 0.5}]
         }
     }
 }
