@@ -31,15 +31,21 @@ level ``ldo_top`` joins the two loop breaks that ``ldo_loop`` brings out.
    * - Block
      - Contents
    * - bias_gen
-     - Beta-multiplier reference (high-po resistor), capacitively kicked
-       start-up that turns itself off, LVT PMOS outputs of 10, 5, 5 and 2 uA
+     - Beta-multiplier reference (n-diffusion resistor), static start-up
+       that watches the reference and turns itself off, LVT PMOS outputs of
+       10, 5, 5 and 2 uA
    * - error_amp
      - NMOS pair at 1.20 V (20 uA tail), LVT PMOS folding sources (25 uA a
-       side) and cascodes, long NMOS mirror
+       side) and cascodes, long NMOS mirror, and a slow DC servo (1.2 uA
+       pair, 5 pF) whose DC transconductance is about a hundred times the
+       folded cascode's
    * - ldo_core
-     - Pass device 800/0.18 um, Cf 0.65 pF, Cf3 5 pF from gate to vin,
-       current amplifier (20 uA input stage, 40 uA output stage, LVT
-       cascodes), cascoded balancing sources, 1:1000 replica for load_hi
+     - Pass device 800/0.18 um, Cf 0.55 pF from the pin cf_top, current
+       amplifier (30 uA input stage with Rf 40 kohm, 40 uA output stage,
+       L = 0.5 LVT cascodes), gain schedule (two 1:1000 sense devices with
+       their drains held near vout, a diode on a replica of the amplifier
+       input, a shunt across Rf), 1:1000 replica for load_hi. Drawn in
+       ``layout/ldo_core.tcl`` and simulated extracted in every bench
    * - fb_divider
      - Twenty 12.5 kohm units: vfb at 16/20, sense_lo at 15/20, sense_hi at
        12/20 of vout
@@ -95,7 +101,8 @@ vccd (1.60 to 1.95 V by corner).
      - High while vout is above 1.667 V
    * - load_hi
      - output
-     - High while the load exceeds about 3 mA (test mode only)
+     - High while the load exceeds a threshold between 0.3 and 4 mA (test
+       mode only)
 
 4. Electrical characteristics
 -----------------------------
@@ -286,9 +293,13 @@ step, both because the undershoot and overshoot are far above their limits.
 Stability is shown by Tian's double injection at each break of ``ldo_loop``
 in turn, at 0.1 and 10 mA and, as project rows, at 0.3, 1 and 3 mA. The outer
 loop is broken between the divider tap and the amplifier input with the Cf
-loop closed. The Cf loop is broken between Cf's bottom plate and the current
-amplifier input with the outer loop opened for AC (closed at DC), because
-the outer loop alone is compensated only through the Cf loop. A loop whose
+loop closed. The fast loop is broken between vout and Cf's top plate (the pin cf_top,
+the only capacitive path from vout into the gate drive) with the outer loop
+opened for AC (closed at DC), because the outer loop alone is compensated
+only through the fast loop. The damping bench adds a check that needs no
+break: the closed loop's sensitivity, read from the output impedance, whose
+peak must stay under 4.127 dB, the value of a loop with exactly 45 degrees
+of margin. A loop whose
 gain stays below 1 at every frequency has no crossover and is reported with
 a margin of 180 degrees and its gain margin.
 

@@ -291,3 +291,37 @@ and LVS and all fixed in the layout script:
 - tracks cut short by a trunk band placed from the terminal's x position,
 - resistor pad offsets and missing via1,
 - metal2 spacing, metal3 area and nwell spacing errors.
+
+23. Long tracks on the current amplifier's nodes
+------------------------------------------------
+
+With every source, drain and gate track of the drawn core running about
+60 um to a trunk band, n1 carried about 97 fF of wiring, ca_in 47 fF and d2
+50 fF. The n1 pole fell near 30 MHz, and the extracted pm_cf at 0.3 to
+3 mA fell to -16 degrees at ff 1.95 V -40 C (stability_mid bench). Local
+tracks on metal4 spines, a folded Rf and Cf's plate tab on the ca_in spine
+cut n1 to 40 fF, ca_in to 19 fF and d2 to 26 fF. The margin at ff
+1.95 V -40 C stays short (7.3, 24.5 and 43.0 degrees at 0.3, 1 and 3 mA,
+extracted), because most of what is left is in the units' own metal.
+
+24. Gain margin of the fast loop
+--------------------------------
+
+The fast loop has 48 degrees or more of phase margin on the schematic but
+only about 5 dB of gain margin near 100 MHz, where the current amplifier's
+poles turn its phase past 180 degrees. The closed loop's sensitivity, read
+from the output impedance (damping bench, extracted core), peaks at 3 to
+22 dB between 57 and 118 MHz, and at ff 1.95 V -40 C and 1 mA a 50 uA load
+step grows into an oscillation. The phase-margin rows do not see this. It
+is listed as unmet; the fix needs the current amplifier's poles higher (n1
+and d2 capacitance in the drawn core) or a lower fast-loop gain at mid
+loads.
+
+25. Weak Cf no longer fails the self-test
+-----------------------------------------
+
+With Cf typed as a 5 um square the changed core still passes the self-test
+at tt (dip to 1.441 V, release peak 1.532 V, system bench, extracted core),
+because the gain schedule and the servo keep the regulator stable. The
+planted fault now fails the undershoot row (130.0 mV at tt), which is where
+it shows.
