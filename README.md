@@ -32,35 +32,42 @@ output, and a SystemVerilog sequencer returns one pass/fail bit.
 
 ## Results
 
-The table below gives the worst figure over the five corners of one
-`signoff run signoff/ldo.toml` (tt 1.80 V 27 C, ss 1.70 V -40 and 85 C, ff
-1.95 V -40 and 85 C), on the schematic: every block is simulated from its
-hand-written SPICE netlist with estimated wire loads, and nothing is drawn or
-extracted yet. Rows marked unmet are listed in `signoff/pending`.
+The table below gives the worst figure over the five corners (tt 1.80 V
+27 C, ss 1.70 V -40 and 85 C, ff 1.95 V -40 and 85 C) of one
+`signoff run signoff/ldo.toml` on this commit, with the core (`ldo_core`)
+extracted from its layout and every other block simulated from its SPICE
+netlist. Rows marked unmet are listed in `signoff/pending`.
 
-| Row | Quantity | Limit | Figure (schematic) | Status |
+| Row | Quantity | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| `function_typical` | Whole circuit starts and passes the self-test, tt | pass = 1 | 1 at tt | met |
-| `function` | Same, every corner | pass = 1 | 0 at ss 1.70 V 85 C and ff 1.95 V 85 C | unmet |
-| `regulation` | Output, 0.1 to 10 mA, 1.70 to 1.95 V | 1.4625 to 1.5375 V | 1.4971 to 1.5310 V | met |
-| `undershoot` | Undershoot, 0.1 to 10 mA in 100 ns | at most 60 mV | 211.3 mV at ss 85 C (138.9 at best) | unmet |
-| `settling` | Settling to 15 mV after the step | at most 1.5 us | 0.223 us at ss 85 C | met |
-| `pm_outer` | Phase margin, outer break, 0.1 and 10 mA | at least 45 deg | 27.9 deg at ff -40 C, 0.1 mA | unmet |
-| `pm_cf` | Phase margin, Cf break, 0.1 and 10 mA | at least 45 deg | 9.4 deg at ff -40 C, 10 mA | unmet |
-| `mismatch` | Output sigma from mismatch, ss -40 C, 1.70 V | at most 8.33 mV | 11.29 mV (30 samples) | unmet |
-| `psrr_1k` | PSRR at 1 kHz, 10 mA | at least 40 dB | 35.0 dB at ss 85 C | unmet |
-| `psrr_100k` | PSRR at 100 kHz, 10 mA | at least 20 dB | 29.8 dB at ss 85 C | met |
-| `quiescent` | Quiescent current, tt, test mode off | at most 200 uA | 152.6 uA | met |
-| `noise_100k` | Output noise at 100 kHz, 10 mA, tt (stretch) | at most 300 nV/rtHz | 265.2 nV/rtHz | met |
-| `startup` | Output after 1 us and 1 ms ramps from 0 V | 1.4625 to 1.5375 V | 1.4999 to 1.5310 V | met |
-| `pm_outer_mid` | Phase margin, outer break, 0.3, 1, 3 mA (project) | at least 45 deg | 45.5 deg at ff -40 C, 0.3 mA | met |
-| `pm_cf_mid` | Phase margin, Cf break, 0.3, 1, 3 mA (project) | at least 45 deg | 48.4 deg at ss -40 C, 3 mA | met |
-| `selftest_sink` | Self-test sink step (project) | 8.415 to 11.385 mA | 8.38 to 12.14 mA | unmet |
-| `selftest_sink_rise` | Sink current rise, 10 to 90% (project) | 70 to 130 ns | 78.8 to 118.9 ns | met |
-| `selftest_sink_fall` | Sink current fall, 90 to 10% (project) | 70 to 130 ns | 89.0 to 121.4 ns | met |
-| `output_capacitance` | Capacitance on vout, tt (project) | 95 to 115 pF | 101.5 pF | met |
-| `model_undershoot` | Model against transistors, undershoot | at most 15% | model not built | unmet |
+| `function_typical`, `function` | Whole circuit starts and passes the self-test | pass = 1 | 1 at every corner | met |
+| `regulation` | Output, 0.1 to 10 mA, 1.70 to 1.95 V | 1.4625 to 1.5375 V | 1.4997 to 1.5004 V | met |
+| `undershoot` | 0.1 to 10 mA in 100 ns | at most 60 mV | 45.7 mV at ff 85 C | met |
+| `settling` | to 15 mV after that step | at most 1.5 us | 0.31 us at ff 85 C | met |
+| `pm_outer` | Outer break, 0.1 and 10 mA | at least 45 deg | 75.7 deg | met |
+| `pm_cf` | Fast-loop break, 0.1 and 10 mA | at least 45 deg | 58.2 deg | met |
+| `mismatch` | Output sigma, ss -40 C, 1.70 V, 30 samples | at most 8.33 mV | 3.92 mV | met |
+| `psrr_1k` | PSRR at 1 kHz, 10 mA | at least 40 dB | 59.1 dB | met |
+| `psrr_100k` | PSRR at 100 kHz, 10 mA | at least 20 dB | 30.8 dB | met |
+| `quiescent` | tt, test mode off | at most 200 uA | 188.8 uA | met |
+| `noise_100k` | 100 kHz, 10 mA, tt (stretch) | at most 300 nV/rtHz | 323.4 nV/rtHz | missed (stretch) |
+| `startup` | after 1 us, 1 ms and 100 ms ramps | 1.4625 to 1.5375 V | 1.4998 to 1.5021 V | met |
+| `pm_outer_mid` | Outer break, 0.3, 1, 3 mA (project) | at least 45 deg | 79.0 deg | met |
+| `pm_cf_mid` | Fast-loop break, 0.3, 1, 3 mA (project) | at least 45 deg | 7.3 deg at ff -40 C, 0.3 mA | unmet |
+| `overshoot` | 10 to 0.1 mA release (project) | at most 60 mV | 70.8 mV at ss 85 C | unmet |
+| `damping` | Closed-loop sensitivity peak, 0.1 to 10 mA (project) | at most 4.127 dB | 25.0 dB at ff -40 C, 0.3 mA | unmet |
+| `ripple_mean` | Mean output, 1 to 9 mA at 1, 10, 100 MHz (project) | 1.4625 to 1.5375 V | 1.4941 V | met |
+| `selftest_sink` | Sink step on its own branch (project) | 8.415 to 11.385 mA | 8.78 to 11.04 mA | met |
+| `selftest_sink_rise`, `_fall` | 10 to 90% edges (project) | 80 to 130 ns | 98.5 to 113.3 ns | met |
+| `load_hi_threshold` | load_hi threshold (project) | 0.3 to 4 mA | 0.40 to 1.04 mA | met |
+| `bias_spread` | ib_ea (project) | 7 to 13 uA | 8.39 to 11.56 uA | met |
+| `dropout` (core alone) | 10 mA, gate at 0.30 V, ss -40 and 85 C | at most 162.5 mV | 104.4 mV | met |
+| `model_undershoot` | Model against transistors | at most 15% | model not built | unmet |
 | `sequencer_*` | Sequencer bench, reset, setup, hold, route | 0 failures, slack 0 or more | bench and flow not built | unmet |
+
+The drawn core passes DRC and LVS in `signoff run signoff/ldo_core.toml`,
+and the four planted faults (start-up device on the wrong node, weak Cf,
+Rf ten times low, a missing via in the core) are caught.
 
 ## Commands
 
@@ -82,8 +89,8 @@ The project needs the sign-off command `signoff`, installed on the machine
 `signoff/pending`. The design is open: see `signoff/pending` for every
 unmet row with its best figure and every part not built yet.
 
-The whole of `.ci/run` took 1 min 51 s on 8 cores (clean clone, empty
-HOME), of which `signoff run` with its two planted faults took about 1.5 min.
+`signoff run signoff/ldo.toml` with its three planted circuit faults took
+6.5 min on 8 cores.
 
 Other targets are listed below.
 
