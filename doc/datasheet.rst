@@ -107,9 +107,11 @@ vccd (1.60 to 1.95 V by corner).
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from one ``signoff run signoff/ldo.toml`` on the
-schematic (every block simulated from its SPICE netlist with estimated wire
-loads, nothing extracted). Each is the worst over the five corners (tt
+The figures below come from one ``signoff run signoff/ldo.toml`` with the
+core (``ldo_core``) extracted from its layout (capacitance only) and every
+other block simulated from its SPICE netlist with estimated wire loads. The
+dropout row comes from ``signoff run signoff/ldo_core.toml`` on the
+extracted core alone. Each figure is the worst over the five corners (tt
 1.80 V 27 C, ss 1.70 V -40 and 85 C, ff 1.95 V -40 and 85 C) unless the row
 names fewer.
 
@@ -121,114 +123,132 @@ names fewer.
      - Limit
      - Figure
      - Status
-   * - function_typical
-     - Whole circuit starts and passes the self-test, tt
+   * - function_typical, function
+     - Whole circuit starts and passes the self-test
      - pass = 1
-     - 1 at tt
+     - 1 at every corner
      - met
-   * - function
-     - Same, every corner
-     - pass = 1
-     - 0 at ss 1.70 V 85 C and ff 1.95 V 85 C
-     - unmet
    * - regulation
      - Output, 0.1 to 10 mA, 1.70 to 1.95 V
      - 1.4625 to 1.5375 V
-     - 1.4971 to 1.5310 V
+     - 1.4997 to 1.5004 V
      - met
    * - undershoot
-     - Undershoot, 0.1 to 10 mA in 100 ns
+     - 0.1 to 10 mA in 100 ns
      - at most 60 mV
-     - 211.3 mV at ss 85 C (138.9 at best)
-     - unmet
+     - 45.7 mV at ff 85 C
+     - met
    * - settling
-     - Settling to 15 mV after the step
+     - To 15 mV after that step
      - at most 1.5 us
-     - 0.223 us at ss 85 C
+     - 0.31 us at ff 85 C
      - met
    * - pm_outer
-     - Phase margin, outer break, 0.1 and 10 mA
+     - Outer break, 0.1 and 10 mA
      - at least 45 deg
-     - 27.9 deg at ff -40 C, 0.1 mA
-     - unmet
+     - 75.7 deg at ff 85 C, 10 mA
+     - met
    * - pm_cf
-     - Phase margin, Cf break, 0.1 and 10 mA
+     - Fast-loop break, 0.1 and 10 mA
      - at least 45 deg
-     - 9.4 deg at ff -40 C, 10 mA
-     - unmet
+     - 58.2 deg at ff -40 C, 10 mA
+     - met
    * - mismatch
-     - Output sigma from mismatch, ss -40 C, 1.70 V
+     - Output sigma, ss -40 C, 1.70 V, 30 samples
      - at most 8.33 mV
-     - 11.29 mV (30 samples)
-     - unmet
+     - 3.92 mV
+     - met
    * - psrr_1k
      - PSRR at 1 kHz, 10 mA
      - at least 40 dB
-     - 35.0 dB at ss 85 C
-     - unmet
+     - 59.1 dB at ss 85 C
+     - met
    * - psrr_100k
      - PSRR at 100 kHz, 10 mA
      - at least 20 dB
-     - 29.8 dB at ss 85 C
+     - 30.8 dB at ss 85 C
      - met
    * - quiescent
      - Quiescent current, tt, test mode off
      - at most 200 uA
-     - 152.6 uA
+     - 188.8 uA
      - met
    * - noise_100k
      - Output noise at 100 kHz, 10 mA, tt (stretch)
      - at most 300 nV/rtHz
-     - 265.2 nV/rtHz
-     - met
+     - 323.4 nV/rtHz
+     - missed (stretch)
    * - startup
-     - Output after 1 us and 1 ms ramps from 0 V
+     - Output after 1 us, 1 ms and 100 ms ramps
      - 1.4625 to 1.5375 V
-     - 1.4999 to 1.5310 V
+     - 1.4998 to 1.5021 V
      - met
    * - pm_outer_mid
-     - Phase margin, outer break, 0.3, 1, 3 mA (project)
+     - Outer break, 0.3, 1, 3 mA (project)
      - at least 45 deg
-     - 45.5 deg at ff -40 C, 0.3 mA
+     - 79.0 deg
      - met
    * - pm_cf_mid
-     - Phase margin, Cf break, 0.3, 1, 3 mA (project)
+     - Fast-loop break, 0.3, 1, 3 mA (project)
      - at least 45 deg
-     - 48.4 deg at ss -40 C, 3 mA
+     - 7.3 deg at ff -40 C, 0.3 mA
+     - unmet
+   * - overshoot
+     - 10 to 0.1 mA release (project)
+     - at most 60 mV
+     - 70.8 mV at ss 85 C
+     - unmet
+   * - damping
+     - Closed-loop sensitivity peak (project)
+     - at most 4.127 dB
+     - 25.0 dB at ff -40 C, 0.3 mA
+     - unmet
+   * - ripple_mean
+     - Mean output, 1 to 9 mA at 1 to 100 MHz (project)
+     - 1.4625 to 1.5375 V
+     - 1.4941 V
      - met
    * - selftest_sink
-     - Self-test sink step (project)
+     - Sink step on its own branch (project)
      - 8.415 to 11.385 mA
-     - 8.38 to 12.14 mA
-     - unmet
-   * - selftest_sink_rise
-     - Sink current rise, 10 to 90% (project)
-     - 70 to 130 ns
-     - 78.8 to 118.9 ns
+     - 8.78 to 11.04 mA
      - met
-   * - selftest_sink_fall
-     - Sink current fall, 90 to 10% (project)
-     - 70 to 130 ns
-     - 89.0 to 121.4 ns
+   * - selftest_sink_rise, _fall
+     - Sink edges, 10 to 90% (project)
+     - 80 to 130 ns
+     - 98.5 to 113.3 ns
+     - met
+   * - load_hi_threshold
+     - load_hi trip (project)
+     - 0.3 to 4 mA
+     - 0.40 to 1.04 mA
      - met
    * - output_capacitance
      - Capacitance on vout, tt (project)
      - 95 to 115 pF
-     - 101.5 pF
+     - 101.9 pF
+     - met
+   * - dropout
+     - Core alone, 10 mA, gate 0.30 V, ss -40 and 85 C
+     - at most 162.5 mV
+     - 104.4 mV at ss -40 C
      - met
    * - model_undershoot
-     - Model against transistors, undershoot
+     - Model against transistors
      - at most 15%
      - model not built
      - unmet
    * - sequencer_*
      - Sequencer bench, reset, setup, hold, route
      - 0 failures, slack 0 or more
-     - bench and flow not built
+     - not built
      - unmet
 
-The plots below were drawn by ``doc/plots.py`` from the same run at the
-typical corner.
+The plots below were drawn by ``doc/plots.py`` from a run of the first cut
+at the typical corner (schematic), and have not been redrawn for the changed
+core. The layout of the core is drawn by ``doc/layout_plot.py``.
+
+.. image:: ldo_core_layout.png
 
 .. image:: load_step.png
 .. image:: loop_gain.png
@@ -283,9 +303,9 @@ scaled to a 15% larger step, 25 mV of 3-sigma mismatch and 10 mV of
 comparator error) is 1.358 V, 25 mV above the low trip.
 
 Ten seeded mismatch samples of the whole circuit at ss 1.70 V -40 C
-(``make seeded``, schematic, outside CI) gave pass = 1 in 8 of 10. Sample 5
-overshot to 1.682 V on the release and sample 8 dipped to 1.323 V on the
-step, both because the undershoot and overshoot are far above their limits.
+(``make seeded``, outside CI) gave pass = 1 in 8 of 10 on the first cut
+(schematic), whose undershoot and overshoot were far above their limits. The
+run has not been repeated on the changed core.
 
 6. Stability
 ------------
@@ -307,6 +327,7 @@ a margin of 180 degrees and its gain margin.
 -------------
 
 Every unmet row and every part not built yet is listed, with its best figure,
-in ``signoff/pending``. The Verilog-A model, the sequencer's self-checking
-bench and its OpenROAD flow, the drawn core and its configuration, and the
-planted faults for Rf, the core layout and the logic are not built yet.
+in ``signoff/pending``. The fast loop's margin at 0.3 to 3 mA with the drawn
+core, its damping, and the release overshoot at 85 C are unmet. The
+Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow,
+and the planted logic fault are not built yet.
