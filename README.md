@@ -89,7 +89,8 @@ The project needs the sign-off command `signoff`, installed on the machine
 `signoff/pending`. The design is open: see `signoff/pending` for every
 unmet row with its best figure and every part not built yet.
 
-`signoff run signoff/ldo.toml` with its three planted circuit faults took
+The whole of `.ci/run` took 6 min 55 s on 8 cores (clean clone, empty HOME),
+and `signoff run signoff/ldo.toml` with its three planted circuit faults took
 6.5 min on 8 cores.
 
 Other targets are listed below.
