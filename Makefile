@@ -37,7 +37,7 @@ CORE_GDS   := $(BUILD)/layout/ldo_core.gds
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/ldo_core.tcl
+$(CORE_GDS): layout/ldo_core.tcl circuit/ldo_core.spice
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl > $(BUILD)/layout/magic.log 2>&1 \

@@ -130,8 +130,9 @@ The findings of the second reading of the plan are listed below.
        through arm, check and the first 8 cycles of quiet, whose output is
        synchronised as well as the level.
      - Planted fault cf_weak (Cf typed as a 5 um square, about eleven times
-       too small for the present 16.6 um one) must make the system bench
-       return pass = 0 at tt (row function_typical). The 40 ns excursion is
+       too small for the present 16.6 um one) fails the undershoot row; the
+       changed core still passes the self-test with it (design notes,
+       section 25). The 40 ns excursion is
        run by the sequencer_glitch bench (row sequencer_glitch_fail).
    * - R2
      - load_hi is never required to be low, so a 4 mA VCO load or a stuck

@@ -3,12 +3,25 @@
 # ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
-# Sizes still open
+# Sizes
 # ----------------------------------------------------------------------------
+# Rf, Rsh and Cf are read from the schematic, because LVS does not compare a
+# resistor's length and the two copies could drift apart unseen.
 
-set rf_length      62
-set rsh_length     5
-set cf_side        16.6
+set schematic_file [open circuit/ldo_core.spice]
+set schematic [read $schematic_file]
+close $schematic_file
+foreach {name pattern} {
+    rf_length  {^XRF\s.*\sl=([0-9.]+)}
+    rsh_length {^XRSH\s.*\sl=([0-9.]+)}
+    cf_side    {^XCF\s.*\sw=([0-9.]+)}
+} {
+    if {![regexp -line $pattern $schematic -> $name]} {
+        puts stderr "ldo_core.tcl: no size for $name in circuit/ldo_core.spice"
+        exit 1
+    }
+}
+
 set mf1_units      6
 set mf2_units      8
 set replica_units  4
