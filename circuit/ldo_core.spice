@@ -87,6 +87,14 @@ XMC1e  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1
 XMC1f  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rf, 40 kohm at light load
 XRF    n1      ca_in   vss     sky130_fd_pr__res_high_po w=0.5 l=62
+* Rd to a diode at Mf1's current density loads n1 with about 10 kohm,
+* which halves the Q of the input stage's pole pair (Cf against n1 through
+* Rf) for about 5% of its gain. Both ends sit at Mf1's Vgs, so it carries
+* no standing current. The diode has its own source, because the schedule's
+* replica moves with the gate and would close a positive loop at DC.
+XRD    n1      dref    vss     sky130_fd_pr__res_high_po w=0.5 l=5
+XMB5   dref    pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDR   dref    dref    vss     vss sky130_fd_pr__nfet_01v8     W=2   L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
 * Current amplifier: output stage, eight units of Mf1 (40 uA)

@@ -325,3 +325,32 @@ at tt (dip to 1.441 V, release peak 1.532 V, system bench, extracted core),
 because the gain schedule and the servo keep the regulator stable. The
 planted fault now fails the undershoot row (130.0 mV at tt), which is where
 it shows.
+
+26. Q of the current amplifier's input stage
+--------------------------------------------
+
+The input stage is a shunt-feedback transimpedance stage whose input
+capacitance is Cf itself. Its two poles (Cf at ca_in and the wiring and
+Mf2 gates at n1, coupled through Rf) have a Q near 1.4 at light load, so
+the Cf loop's gain rose again past its crossover. With the drawn core the
+extracted pm_cf at ff 1.95 V -40 C was 7.3, 24.5 and 43.0 degrees at 0.3,
+1 and 3 mA and the gain margin 0.3 to 5 dB (stability_mid bench). A
+conductance on n1 damps the pair for a few percent of gain. Three ways
+were tried (stability_mid, damping and load_step benches, schematic with
+the extracted wiring added, then extracted):
+
+- 13 kohm from n1 to the schedule's replica node: 53.8 and 49.8 degrees
+  at 0.3 and 1 mA extracted, but the replica moves with the gate through
+  the sense devices, which closed a positive loop at DC and turned the
+  outer loop's return ratio negative at 3 mA,
+- 13 kohm in series with 1.2 or 3 pF to vss: no DC path, but only 39 to
+  46 degrees,
+- 3.2 kohm to a diode of its own at Mf1's current density (5 uA): 47.3
+  degrees or more at every corner and load, extracted.
+
+The third is kept. It costs 5 uA. The closed-loop sensitivity peak fell
+from 25.0 to 7.7 dB, the release overshoot rose by 2 to 5 mV and the
+undershoot at ff 1.95 V 85 C rose from 45.7 to 51.8 mV. Degenerating the
+error amplifier's pair to halve gm_ea lowered the sensitivity peak by a
+further 1.7 dB but raised the overshoot at ss 1.70 V 85 C to 86 mV, and
+was not kept.

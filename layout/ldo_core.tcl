@@ -5,7 +5,7 @@
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-# Rf, Rsh and Cf are read from the schematic, because LVS does not compare a
+# Rf, Rsh, Rd and Cf are read from the schematic, because LVS does not compare a
 # resistor's length and the two copies could drift apart unseen.
 
 set schematic_file [open circuit/ldo_core.spice]
@@ -14,6 +14,7 @@ close $schematic_file
 foreach {name pattern} {
     rf_length  {^XRF\s.*\sl=([0-9.]+)}
     rsh_length {^XRSH\s.*\sl=([0-9.]+)}
+    rd_length  {^XRD\s.*\sl=([0-9.]+)}
     cf_side    {^XCF\s.*\sw=([0-9.]+)}
 } {
     if {![regexp -line $pattern $schematic -> $name]} {
@@ -138,7 +139,7 @@ set local_tracks {}
 # off n1 and d2 by supply tracks, because coupling between them measurably
 # cut the Cf loop's phase margin at 10 mA.
 set track_order {ca_in d2 vin vss gate pc1 pc2 d1 pdiode pcc vcas shift
-                 sched_g sched_d replica shunt ib_core vout load_sense n1}
+                 sched_g sched_d replica dref shunt ib_core vout load_sense n1}
 
 proc order_tracks {nets} {
     global track_order
@@ -361,6 +362,7 @@ set row_sources [concat \
     [units XMB1 $mf1_units     $plvt 4 1 pc1 pdiode vin] \
     [units XMB2 $mf2_units     $plvt 4 1 pc2 pdiode vin] \
     [units XMB4 $replica_units $plvt 4 1 replica pdiode vin] \
+    [list [list XMB5 $plvt 4 1 dref pdiode vin]] \
     [list [dummy $plvt 4 1 vin]]]
 
 # PMOS cascodes: every gate on pcc
@@ -395,11 +397,13 @@ set row_inputs [concat \
     [list [dummy $nsvt 2 0.15 vss]] \
     [units XMF1 $mf1_units $nsvt 2 0.15 d1 ca_in vss] \
     [units XMF2 $mf2_units $nsvt 2 0.15 d2 n1    vss] \
+    [list [list XMDR $nsvt 2 0.15 dref dref vss]] \
     [list [dummy $nsvt 2 0.15 vss]]]
 
 set row_schedule [list \
     [list XMSH $nlvt 4 0.15 shunt sched_g ca_in] \
     [list XRSH res $rsh_length shunt n1] \
+    [list XRD res $rd_length n1 dref] \
     [list XMRR $nsvt 8 0.15 replica replica vss] \
     [list XMDG $nlvt 1 0.15 sched_g sched_g replica]]
 
@@ -597,7 +601,7 @@ foreach point $trunk_points {
     set right_edge [expr {max($right_edge, [lindex $point 1])}]
 }
 set trunk_nets {vin gate vss vout ib_core load_sense sched_d pdiode pcc
-                vcas pc1 pc2 shift sched_g replica}
+                vcas pc1 pc2 shift sched_g replica dref}
 array set trunk_width {vin 2.0 vss 2.0}
 set x [expr {$right_edge + 3.0}]
 foreach net $trunk_nets {
