@@ -22,9 +22,12 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
+unset wr_singlescale
+unset wr_vecnames
 save v(vout) v(vin)
 ac dec 20 100 100meg
 let rej = -db(v(vout)/v(vin))
+wrdata psrr.txt rej
 meas ac rej_1k   find rej at=1e3
 meas ac rej_100k find rej at=1e5
 meas ac rej_1meg find rej at=1e6

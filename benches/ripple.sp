@@ -31,6 +31,8 @@ iload nload 0 pulse(1m 9m 0 {0.1 * period} {0.1 * period} {0.4 * period} {period
 
 .control
 set num_threads=1
+unset wr_singlescale
+unset wr_vecnames
 save v(vout) i(vload)
 let tstep = period / 50
 tran $&tstep $&tstop 0 $&tstep
@@ -51,5 +53,6 @@ echo "vout_mean_v = $&mean_last"
 echo "ripple_mv = $&ripple"
 echo "mean_drift_mv = $&drift"
 echo "load_mean_ma = $&iavg"
+wrdata ripple.txt v(vout) i(vload)
 .endc
 .end
