@@ -45,6 +45,16 @@ $(CORE_GDS): layout/ldo_core.tcl circuit/ldo_core.spice
 	@test -s $@ || { echo "no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+# The routed layout stays in build/orfs.
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py
+
+# ----------------------------------------------------------------------------
 # Main run: the whole circuit through one self-test at the typical corner
 # ----------------------------------------------------------------------------
 
