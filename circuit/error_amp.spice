@@ -76,7 +76,9 @@ XSP1   s_dio  s_dio  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16
 XSP2   s_out  s_dio  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 5 pF to vin, so s_out follows vin and the output devices see no ripple
 XCS    s_out  vin    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* eight load units into the gate (5 uA) against one 5 uA sink
+* eight load units into the gate (10 uA) against two 5 uA sinks. The sinks
+* set how far the servo can pull the gate down, and a 1 to 9 mA load at
+* 100 MHz needs about 8 uA of it at -40 C (ripple bench).
 XSOa   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOb   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOc   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,6 +87,7 @@ XSOe   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16
 XSOf   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOg   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOh   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB    gate   ib_ea  vss    vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBa   gate   ib_ea  vss    vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBb   gate   ib_ea  vss    vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends error_amp
