@@ -30,7 +30,7 @@ module ldo_selftest_tb;
     localparam real TRIP_HI        = 5.0 / 3.0;
     localparam real COMPARE_NS     = 10.0;
     localparam real CHECK_RISE_NS  = 60.0;
-    localparam real RECOVERY_NS    = 150.0;
+    localparam real OVERDRIVE_NS   = 150.0;
     localparam real SINK_MA        = 9.9;
     localparam real SINK_EDGE_NS   = 100.0;
     localparam real LOAD_TRIP_MA   = 1.0;
@@ -39,7 +39,7 @@ module ldo_selftest_tb;
     // About a 40 mV dip on the 100 ns step and the same overshoot on release,
     // recovering with 200 ns, well inside the window.
     localparam real DROOP_V_PER_MA = 0.0051;
-    localparam real RECOVERY_TAU   = 200.0;
+    localparam real SETTLE_TAU_NS  = 200.0;
 
     localparam real EXCURSION_LO   = 1.30;
     localparam real EXCURSION_HI   = 1.70;
@@ -92,7 +92,7 @@ module ldo_selftest_tb;
     logic load_stuck   = 1'b0;
     logic forcing      = 1'b0;
     real  forced_level = VOUT_NOMINAL;
-    real  recovery_ns  = RECOVERY_NS;
+    real  overdrive_ns = OVERDRIVE_NS;
 
     // ------------------------------------------------------------------------
     // Sink and output
@@ -105,18 +105,21 @@ module ldo_selftest_tb;
 
     always #1 begin : output_model
         real target;
+        real slew;
         real previous;
 
+        // sink ramp, 100 ns
         target = (test_en === 1'b1 && sink_en === 1'b1 && !sink_dead) ? SINK_MA : 0.0;
+        slew   = SINK_MA / SINK_EDGE_NS;
         if (sink_ma < target)
-            sink_ma = (sink_ma + SINK_MA / SINK_EDGE_NS > target) ? target : sink_ma + SINK_MA / SINK_EDGE_NS;
+            sink_ma = (sink_ma + slew < target) ? sink_ma + slew : target;
         else if (sink_ma > target)
-            sink_ma = (sink_ma - SINK_MA / SINK_EDGE_NS < target) ? target : sink_ma - SINK_MA / SINK_EDGE_NS;
+            sink_ma = (sink_ma - slew > target) ? sink_ma - slew : target;
 
         // test-mode base load, 0.1 mA
         previous  = load_ma;
         load_ma   = (test_en === 1'b1 ? 0.1 : 0.0) + sink_ma;
-        deviation = deviation * $exp(-1.0 / RECOVERY_TAU) - DROOP_V_PER_MA * (load_ma - previous);
+        deviation = deviation * $exp(-1.0 / SETTLE_TAU_NS) - DROOP_V_PER_MA * (load_ma - previous);
         vout      = forcing ? forced_level : VOUT_NOMINAL + deviation;
     end
 
@@ -124,13 +127,13 @@ module ldo_selftest_tb;
     // Window comparator and load_hi
     // ------------------------------------------------------------------------
 
-    // check moves both comparator inputs across their trips; after it falls
-    // the comparators recover from the overdrive.
+    // check moves both comparator inputs across their trips. After it falls,
+    // the comparators take overdrive_ns to recover.
     logic check_force = 1'b0;
 
     always @(check)
         if (check === 1'b1) check_force <= #(CHECK_RISE_NS) 1'b1;
-        else                check_force <= #(recovery_ns)   1'b0;
+        else                check_force <= #(overdrive_ns)  1'b0;
 
     logic lo_raw;
     logic hi_raw;
@@ -220,7 +223,7 @@ module ldo_selftest_tb;
             miss($sformatf("%s %0.1f ns got %0.1f ns", what, expected, got));
     endtask
 
-    // Every output must be 0 or 1; reset values are all 0.
+    // Every output must be known, and each one resets to 0.
     task automatic expect_reset_outputs(input string when);
         logic [4:0] outputs;
         outputs = {test_en, check, sink_en, done, pass};
@@ -252,14 +255,14 @@ module ldo_selftest_tb;
     endtask
 
     task automatic begin_case(input string name);
-        case_name   = name;
-        misses      = "";
-        lo_dead     = 1'b0;
-        hi_dead     = 1'b0;
-        sink_dead   = 1'b0;
-        load_stuck  = 1'b0;
-        forcing     = 1'b0;
-        recovery_ns = RECOVERY_NS;
+        case_name    = name;
+        misses       = "";
+        lo_dead      = 1'b0;
+        hi_dead      = 1'b0;
+        sink_dead    = 1'b0;
+        load_stuck   = 1'b0;
+        forcing      = 1'b0;
+        overdrive_ns = OVERDRIVE_NS;
         clear_record();
     endtask
 
@@ -364,7 +367,7 @@ module ldo_selftest_tb;
             excursion(step, cycles, width_ns, level);
         join
         if (width_ns < CLOCK_NS) expect_count("comparator high at a clock edge", 0, excursion_edges);
-        else if (excursion_edges == 0) miss("comparator high at a clock edge, got none");
+        else if (excursion_edges == 0) miss("comparator high at a clock edge at least once got 0");
         end_case();
     endtask
 
@@ -373,6 +376,7 @@ module ldo_selftest_tb;
     // ------------------------------------------------------------------------
 
     initial begin : cases
+        // waveform on +dump
         if ($test$plusargs("dump")) begin
             $dumpfile("ldo_selftest_tb.vcd");
             $dumpvars(0, ldo_selftest_tb);
@@ -398,13 +402,13 @@ module ldo_selftest_tb;
 
         // Comparators recovering from check within the 400 ns allowed
         begin_case("slow_recovery");
-        recovery_ns = 350.0;
+        overdrive_ns = 350.0;
         apply_reset();
         run_test(1'b1);
         end_case();
 
         begin_case("late_recovery");
-        recovery_ns = 600.0;
+        overdrive_ns = 600.0;
         apply_reset();
         run_test(1'b0);
         end_case();
@@ -416,7 +420,7 @@ module ldo_selftest_tb;
         excursion_case("step_high",          IN_STEP,    40, 200.0, EXCURSION_HI);
         excursion_case("release_low",        IN_RELEASE, 40, 200.0, EXCURSION_LO);
         excursion_case("release_high",       IN_RELEASE, 40, 200.0, EXCURSION_HI);
-        excursion_case("quiet_high_short",   IN_QUIET,   12,  20.0, EXCURSION_HI);
+        excursion_case("quiet_high_short",   IN_QUIET,    8,  20.0, EXCURSION_HI);
         excursion_case("release_low_short",  IN_RELEASE, 40,  20.0, EXCURSION_LO);
 
         // Dead blocks
@@ -433,6 +437,15 @@ module ldo_selftest_tb;
         end_case();
 
         begin_case("dead_sink");
+        sink_dead = 1'b1;
+        apply_reset();
+        run_test(1'b0);
+        end_case();
+
+        // No bias: comparators low, no sink current, no load_hi
+        begin_case("dead_bias");
+        lo_dead   = 1'b1;
+        hi_dead   = 1'b1;
         sink_dead = 1'b1;
         apply_reset();
         run_test(1'b0);
