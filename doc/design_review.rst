@@ -46,9 +46,9 @@ The findings of the first reading of the plan are listed below.
      - high
      - check step (both comparators must trip) and load_hi (the sink must
        reach the pass device).
-     - Planted start-up fault (startup row). The sequencer bench cases for a
-       dead comparator and a dead sink come with the sequencer bench
-       (pending).
+     - Planted start-up fault (startup row). seq_bench cases dead_cmp_lo,
+       dead_cmp_hi, dead_bias and dead_sink (row sequencer_bench), each run
+       and expecting pass = 0.
    * - F4
      - The Cf loop closed inside the drawn leaf, so no probe could break it
        on the extracted netlist.
@@ -98,9 +98,11 @@ The findings of the first reading of the plan are listed below.
      - medium
      - start synchronised, taken on its rising edge only, ignored while a
        test runs; the flag is cleared only on entering arm.
-     - Sequencer bench cases for a repeated start, a held start and reset in a
-       test, and the planted logic fault, come with the sequencer bench
-       (pending).
+     - seq_bench cases restart_clean, restart_after_excursion,
+       restart_after_dead_cmp, start_held, start_through_reset,
+       rerun_after_fail and reset_mid_test (rows sequencer_bench and
+       sequencer_reset), and the planted fault logic_flag, which clears the
+       flag on every clock and fails sequencer_bench.
    * - F10
      - About 100 ngspice runs must fit CI's time.
      - medium
@@ -133,15 +135,17 @@ The findings of the second reading of the plan are listed below.
        too small for the present 16.6 um one) fails the undershoot row; the
        changed core still passes the self-test with it (design notes,
        section 25). The 40 ns excursion is
-       run by the sequencer_glitch bench (row sequencer_glitch_fail).
+       run by the sequencer_glitch bench (row sequencer_glitch_fail), and
+       20 ns excursions between two clock edges by the seq_bench cases
+       quiet_high_short and release_low_short (row sequencer_bench).
    * - R2
      - load_hi is never required to be low, so a 4 mA VCO load or a stuck
        load_hi hides a dead sink.
      - high
      - The test fails if load_hi is high at the end of quiet. The VCO must be
        off during the self-test (datasheet, section 5).
-     - The sequencer bench case with load_hi stuck high comes with the
-       sequencer bench (pending).
+     - seq_bench case load_hi_stuck (row sequencer_bench), which expects
+       pass = 0.
    * - R3
      - The 100 pF bank inside ldo_loop and a second bank in each bench would
        simulate 200 pF.
