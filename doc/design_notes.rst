@@ -354,3 +354,37 @@ undershoot at ff 1.95 V 85 C rose from 45.7 to 51.8 mV. Degenerating the
 error amplifier's pair to halve gm_ea lowered the sensitivity peak by a
 further 1.7 dB but raised the overshoot at ss 1.70 V 85 C to 86 mV, and
 was not kept.
+
+27. Servo range under a periodic load
+-------------------------------------
+
+With Rd in place, a 1 to 9 mA load at 100 MHz pulled the mean output to
+1.439 V at ff 1.95 V -40 C and 1.459 V at ss 1.70 V -40 C (ripple bench).
+The damped n1 swings less, so Mf2's square law adds less average pull-down
+on the gate, and the DC loop must supply the difference. The servo's
+output sat with its PMOS units off and the error amplifier 33 mV out of
+balance (vfb at 1.167 V). The servo's pull-down is its sink, which was
+doubled to 10 uA. The mean is then 1.480 V or more (schematic core with the
+drawn core's wiring added), for 5 uA more quiescent current.
+
+28. Capture flops and the fail flag
+-----------------------------------
+
+A capture flop set after edge 8 of quiet stays set until done, so it sets
+the fail flag on every cycle. A slip that let a second start clear the flag
+in step or release would be hidden after any excursion, and shows only when
+the flag was set by something that is not held, such as a failed check.
+The sequencer bench has a case for that (restart_after_dead_cmp). A start
+within two cycles of reset release is not seen as a rising edge, because
+the start stages leave reset high, so the tester must wait a few cycles
+after reset.
+
+29. Stock flow details
+----------------------
+
+OpenSTA takes one derate value a command, so the 5% derate is written as
+two set_timing_derate commands. At 45% utilisation detailed routing kept two
+violations until its fifth pass, and 40% finishes by the third. The flow's
+clock tree put two buffers on each comparator clock net although each has a
+single sink, which costs about 10% of the cell area and is harmless at
+20 MHz.
