@@ -72,8 +72,15 @@ typical: rtl layout
 
 # Ten seeded mismatch samples of the whole circuit at ss -40 C, too long for
 # CI; its result is recorded in the datasheet.
+SEEDED_RECORD := $(BUILD)/seeded.txt
+
 seeded: rtl layout
-	$(SIGNOFF) sim signoff/ldo.toml system --corner ss_1v70_m40 --samples 10
+	@mkdir -p $(BUILD)
+	@$(SIGNOFF) sim signoff/ldo.toml system --corner ss_1v70_m40 --samples 10 -j 2 \
+	  --out $(BUILD)/seeded > $(SEEDED_RECORD) 2>&1; \
+	status=$$?; \
+	cat $(SEEDED_RECORD); \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings: each block's shortest bench at the crossing corners
