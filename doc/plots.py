@@ -121,6 +121,20 @@ def ripple(spec, out):
            out / "ripple.png")
 
 
+def model_step(spec, out):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    folder = spec / "model" / CORNER
+    for name, label, style in (("transistor_step", "transistors", "-"), ("model_step", "model", "--")):
+        time, (vout, _) = read_columns(folder / f"{name}.txt", 2)
+        axis.plot(time * 1e6, vout, style, label=label, linewidth=0.9)
+    axis.set_ylabel("vout (V)")
+    axis.set_xlabel("time (us)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    finish(figure, "Load step 0.1 to 10 mA, Verilog-A model against transistors, tt 1.80 V 27 C",
+           out / "model_step.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -130,6 +144,7 @@ def main():
     psrr(spec, out)
     ripple(spec, out)
     selftest(spec, out)
+    model_step(spec, out)
 
 
 if __name__ == "__main__":
