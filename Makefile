@@ -13,7 +13,7 @@ RTL_SOURCES := rtl/ldo_selftest.sv rtl/ldo_selftest_cosim.sv
 COSIM_VVP   := $(BUILD)/rtl/ldo_selftest_cosim.vvp
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout typical seeded crossings test unit signoff pending plots layout-plot clean
+.PHONY: all rtl layout model typical seeded crossings test unit signoff pending plots layout-plot clean
 
 all: rtl
 
@@ -43,6 +43,19 @@ $(CORE_GDS): layout/ldo_core.tcl circuit/ldo_core.spice
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	  || { cat $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "no $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+OPENVAF    ?= openvaf
+MODEL_OSDI := $(BUILD)/osdi/ldo_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ldo_model.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 # ----------------------------------------------------------------------------
 # Main run: the whole circuit through one self-test at the typical corner
@@ -93,7 +106,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest tests -q
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

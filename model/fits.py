@@ -1,0 +1,423 @@
+# ----------------------------------------------------------------------------
+# fits.py               parameter fits of the regulator model
+# ----------------------------------------------------------------------------
+"""Fits that turn block simulations into parameters of the Verilog-A model.
+
+Every law here is the one that model/ldo_model.va evaluates, with the same
+parameter names, so a fitted set can be written to the model card as it is.
+Each fit raises MeasurementError when its data cannot give a finite result.
+"""
+
+import math
+
+import numpy as np
+
+from measure import MeasurementError
+
+
+# ----------------------------------------------------------------------------
+# Solver
+# ----------------------------------------------------------------------------
+
+def levenberg_marquardt(residual, start, iterations=300, tolerance=1e-10):
+    """Least-squares minimum of residual(p) near start, by damped Gauss-Newton.
+
+    The Jacobian is taken by forward differences. Returns (p, cost), cost
+    being the sum of squared residuals.
+    """
+    p = np.asarray(start, dtype=float).copy()
+    r = residual(p)
+    cost = float(np.sum(r * r))
+    if not math.isfinite(cost):
+        raise MeasurementError("the fit's starting point gives a residual that is not finite")
+    damping = 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, p.size))
+        for j in range(p.size):
+            step = np.zeros_like(p)
+            step[j] = 1e-6 * max(1.0, abs(p[j]))
+            jacobian[:, j] = (residual(p + step) - r) / step[j]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        scale = np.diag(np.diag(normal)) + 1e-12 * np.eye(p.size)
+        improved = False
+        while damping < 1e10:
+            delta = np.linalg.solve(normal + damping * scale, -gradient)
+            trial = residual(p + delta)
+            trial_cost = float(np.sum(trial * trial))
+            if math.isfinite(trial_cost) and trial_cost < cost:
+                p, r, cost = p + delta, trial, trial_cost
+                damping = max(damping / 3, 1e-12)
+                improved = True
+                break
+            damping *= 4
+        if not improved or np.max(np.abs(delta)) < tolerance:
+            break
+    return p, cost
+
+
+def _exp(x):
+    return float(np.exp(np.clip(x, -700.0, 700.0)))
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def sigmoid(x):
+    return 0.5 * (1.0 + np.tanh(0.5 * x))
+
+
+def thermal_voltage(temp_c):
+    return 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+
+
+# ----------------------------------------------------------------------------
+# Pass device
+# ----------------------------------------------------------------------------
+
+PASS_NAMES = ("is", "vth", "n", "lambda", "theta", "theta2", "i_out")
+
+
+def pass_current(params, vsg, vsd, phi):
+    """Current into the vout pin from the pass device, less the core's own draw."""
+    vsg = np.asarray(vsg, dtype=float)
+    vsd = np.asarray(vsd, dtype=float)
+    n = params["n"]
+    forward = softplus((vsg - params["vth"]) / (2 * n * phi))
+    reverse = softplus((vsg - params["vth"] - n * vsd) / (2 * n * phi))
+    veff = 2 * n * phi * forward
+    current = (params["is"] * (forward ** 2 - reverse ** 2) * (1 + params["lambda"] * vsd)
+               / (1 + params["theta"] * veff + params["theta2"] * veff ** 2))
+    return current - params["i_out"]
+
+
+def fit_pass_device(vsg, vsd, current, phi, low=3e-5, high=3e-2):
+    """Pass-device law from DC sweeps, fitted on the log of the current.
+
+    vsg, vsd and current are flat arrays of equal length. Only points with
+    a current between low and high take part, and at least ten must.
+    """
+    vsg, vsd, current = (np.asarray(a, dtype=float).ravel() for a in (vsg, vsd, current))
+    if not vsg.size == vsd.size == current.size:
+        raise MeasurementError("pass-device sweeps of unequal length")
+    inside = (current > low) & (current < high)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("fewer than ten pass-device points between "
+                               f"{low:g} and {high:g} A")
+    x, y, i = vsg[inside], vsd[inside], current[inside]
+
+    # theta2 = a^2 + b with b > 0 keeps the mobility term positive at any veff
+    def unpack(p):
+        a, b = p[4], _exp(p[5])
+        return dict(zip(PASS_NAMES, (_exp(p[0]), p[1], _exp(p[2]), p[3], 2 * a,
+                                     a * a + b, p[6] * 1e-6)))
+
+    def residual(p):
+        model = pass_current(unpack(p), x, y, phi)
+        return np.log(np.maximum(model, 1e-15) / i)
+
+    # Threshold guesses around the voltage that gives about 0.1 mA.
+    near = x[np.argmin(np.abs(np.log(i / 1e-4)))]
+    best = None
+    for vth in (near - 0.3, near - 0.15, near):
+        start = [math.log(1e-3), vth, math.log(1.4), 0.1, 0.2, math.log(0.1), 0.0]
+        p, cost = levenberg_marquardt(residual, start, iterations=400)
+        if best is None or cost < best[1]:
+            best = (p, cost)
+    params = unpack(best[0])
+    if not all(math.isfinite(v) for v in params.values()):
+        raise MeasurementError("the pass-device fit did not converge")
+    return params
+
+
+# ----------------------------------------------------------------------------
+# Straight line
+# ----------------------------------------------------------------------------
+
+def fit_line(x, y):
+    """Offset and slope of the least-squares line through (x, y)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size != y.size or x.size < 2 or np.ptp(x) == 0:
+        raise MeasurementError("a line needs two or more points at different x")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a line fit was given a value that is not finite")
+    slope, offset = np.polyfit(x, y, 1)
+    return float(offset), float(slope)
+
+
+# ----------------------------------------------------------------------------
+# Current amplifier, small signal
+# ----------------------------------------------------------------------------
+
+AMP_NAMES = ("gm1", "gm2", "c1", "c2", "tau1", "tau2", "cf")
+
+
+def amplifier_response(frequency, params, resistance):
+    """Gain and input admittance of the current amplifier at feedback resistance r.
+
+    The gain is the current into the gate per current into node ca, and the
+    admittance is that of cf_top, with Cf in series with node ca. The stage
+    is the model's shunt-feedback amplifier: ca holds c1, n1 holds c2, Mf1
+    acts through a pole tau1 and Mf2 through a pole tau2.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    g1 = params["gm1"] / (1 + s * params["tau1"])
+    conductance = 1 / resistance
+    follow = (conductance - g1) / (s * params["c2"] + conductance)
+    vca = 1 / (s * params["c1"] + (1 - follow) * conductance)
+    gain = -params["gm2"] * follow * vca / (1 + s * params["tau2"])
+    admittance = 1 / (1 / (s * params["cf"]) + vca)
+    return gain, admittance
+
+
+def fit_current_amplifier(frequency, gains, admittances):
+    """Stage parameters and one feedback resistance a load, from AC runs.
+
+    gains and admittances hold one complex sweep a load. Only the feedback
+    resistance differs between loads. The fit weighs the product of gain and
+    admittance, which is the transfer from vout to the gate current that the
+    fast loop sees, above the admittance alone.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    admittances = np.asarray(admittances, dtype=complex)
+    if (gains.ndim != 2 or gains.shape != admittances.shape
+            or gains.shape[1] != frequency.size or frequency.size < 10):
+        raise MeasurementError("current-amplifier data must be one sweep a load")
+    for data in (gains, admittances):
+        if not np.all(np.isfinite(data)) or np.any(data == 0):
+            raise MeasurementError("a current-amplifier value is zero or not finite")
+    low = np.abs(gains[:, 0].real)
+    cf = float(np.abs(admittances[0, 0]) / (2 * np.pi * frequency[0]))
+    count = len(AMP_NAMES)
+
+    def unpack(p):
+        values = np.exp(p)
+        return dict(zip(AMP_NAMES, values[:count])), values[count:]
+
+    def residual(p):
+        params, resistances = unpack(p)
+        parts = []
+        for gain, admittance, resistance in zip(gains, admittances, resistances):
+            model_gain, model_admittance = amplifier_response(frequency, params, resistance)
+            drive = np.log(model_gain * model_admittance / (gain * admittance))
+            load = 0.5 * np.log(model_admittance / admittance)
+            parts += [drive.real, drive.imag, load.real, load.imag]
+        return np.concatenate(parts)
+
+    best = None
+    for gm1 in (2e-4, 5e-4):
+        for c1, c2 in ((2e-14, 1e-13), (1e-13, 2e-14), (5e-14, 5e-14)):
+            for tau1 in (1e-10, 3e-10):
+                resistances = (low + 1) / gm1
+                start = np.log(np.r_[gm1, gm1, c1, c2, tau1, 5e-11, cf, resistances])
+                p, cost = levenberg_marquardt(residual, start, iterations=200)
+                if best is None or cost < best[1]:
+                    best = (p, cost)
+    params, resistances = unpack(best[0])
+    drive_error = []
+    for gain, admittance, resistance in zip(gains, admittances, resistances):
+        model_gain, model_admittance = amplifier_response(frequency, params, resistance)
+        drive_error.append(np.abs(model_gain * model_admittance / (gain * admittance) - 1))
+    if not np.all(np.isfinite(drive_error)):
+        raise MeasurementError("the current-amplifier fit did not converge")
+    return ({key: float(value) for key, value in params.items()},
+            [float(r) for r in resistances], float(np.median(drive_error)))
+
+
+# ----------------------------------------------------------------------------
+# Gain schedule
+# ----------------------------------------------------------------------------
+
+def schedule_resistance(current, rf, rsh, vsh):
+    """Feedback resistance: rf in parallel with rsh plus vsh / current."""
+    current = np.asarray(current, dtype=float)
+    return 1 / (1 / rf + 1 / (rsh + vsh / current))
+
+
+def fit_schedule(current, resistance):
+    """rf, rsh and vsh from the feedback resistance at several pass currents."""
+    current = np.asarray(current, dtype=float)
+    resistance = np.asarray(resistance, dtype=float)
+    if current.size != resistance.size or current.size < 3:
+        raise MeasurementError("the gain schedule needs three or more loads")
+    if np.any(current <= 0) or np.any(resistance <= 0):
+        raise MeasurementError("the gain schedule needs positive currents and resistances")
+
+    def residual(p):
+        return np.log(schedule_resistance(current, *np.exp(p)) / resistance)
+
+    top = float(np.max(resistance))
+    bottom = float(np.min(resistance))
+    best = None
+    for share in (0.3, 0.7):
+        rsh = max(bottom * share, 1.0)
+        start = np.log([1.5 * top, rsh, top * float(np.min(current))])
+        p, cost = levenberg_marquardt(residual, start)
+        if best is None or cost < best[1]:
+            best = (p, cost)
+    rf, rsh, vsh = (float(v) for v in np.exp(best[0]))
+    return {"rf": rf, "rsh": rsh, "vsh": vsh}
+
+
+def transition_shape(time, values):
+    """values scaled to run from 0 before time 0 to 1 at the end of the record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    before = values[time < 0]
+    if before.size < 5 or time[-1] <= 0:
+        raise MeasurementError("a transition record needs samples before and after its step")
+    start, end = float(np.mean(before[-5:])), float(np.mean(values[-5:]))
+    if abs(end - start) < 1e-3 * max(abs(start), abs(end)):
+        raise MeasurementError("the record does not change across its step")
+    return (values - start) / (end - start)
+
+
+def best_on_grid(values, errors):
+    """Minimum of errors(values), refined by a parabola in log(value).
+
+    A minimum at the lowest value returns that value, and one at the
+    highest raises MeasurementError.
+    """
+    values = np.asarray(values, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if values.size < 3 or values.size != errors.size or not np.all(np.isfinite(errors)):
+        raise MeasurementError("a grid search needs three or more finite errors")
+    index = int(np.argmin(errors))
+    if index == values.size - 1:
+        raise MeasurementError("the best value lies at the top of the grid")
+    if index == 0:
+        return float(values[0])
+    x = np.log(values[index - 1:index + 2])
+    y = errors[index - 1:index + 2]
+    left = (y[1] - y[0]) / (x[1] - x[0])
+    right = (y[2] - y[1]) / (x[2] - x[1])
+    curvature = (right - left) / (x[2] - x[0])
+    if curvature <= 0:
+        return float(values[index])
+    vertex = 0.5 * (x[0] + x[1]) - left / (2 * curvature)
+    return float(math.exp(min(max(vertex, x[0]), x[2])))
+
+
+# ----------------------------------------------------------------------------
+# Current amplifier, large signal
+# ----------------------------------------------------------------------------
+
+def output_stage(x, ib2, gm2, inv, idn_max):
+    """Mf2's current against the lagged n1 voltage x, with its cascode limit."""
+    x = np.asarray(x, dtype=float)
+    vslope = 2 * ib2 * sigmoid(inv) / (gm2 * softplus(inv))
+    current = ib2 * (softplus(inv + x / vslope) / softplus(inv)) ** 2
+    return current / (1 + (current / idn_max) ** 4) ** 0.25
+
+
+def static_drive(input_current, params, resistance):
+    """Settled current into the gate for a steady current into ca."""
+    x = np.asarray(input_current, dtype=float) * (1 / params["gm1"] - resistance)
+    return params["ib2"] - output_stage(x, params["ib2"], params["gm2"], params["inv"],
+                                        params["idn_max"])
+
+
+def fit_output_stage(input_current, drive, params, resistance):
+    """ib2, inv and idn_max from steady drive currents at one load.
+
+    params holds gm1 and gm2 of the small-signal fit, and resistance is the
+    feedback resistance at that load. The drive must include both signs.
+    """
+    input_current = np.asarray(input_current, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if input_current.size != drive.size or input_current.size < 4:
+        raise MeasurementError("the output stage needs four or more drive points")
+    if not (np.any(drive > 0) and np.any(drive < 0)):
+        raise MeasurementError("the output stage needs drive of both signs")
+    scale = float(np.max(np.abs(drive)))
+
+    def unpack(p):
+        return dict(params, ib2=_exp(p[0]), inv=p[1], idn_max=_exp(p[2]))
+
+    def residual(p):
+        return (static_drive(input_current, unpack(p), resistance) - drive) / scale
+
+    best = None
+    for inv in (-2.0, 0.0, 2.0):
+        start = [math.log(max(np.max(drive), 1e-7)), inv, math.log(2 * max(-np.min(drive), 1e-7))]
+        p, cost = levenberg_marquardt(residual, start)
+        if best is None or cost < best[1]:
+            best = (p, cost)
+    fitted = unpack(best[0])
+    return {key: float(fitted[key]) for key in ("ib2", "inv", "idn_max")}
+
+
+# ----------------------------------------------------------------------------
+# Error amplifier
+# ----------------------------------------------------------------------------
+
+def amplifier_transconductance(frequency, gm, tau, gm_servo, tau_servo):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return gm / (1 + s * tau) + gm_servo / (1 + s * tau_servo)
+
+
+def fit_error_amplifier(frequency, transconductance):
+    """gm, tau, gm_servo and tau_servo from the output current per volt at vfb."""
+    frequency = np.asarray(frequency, dtype=float)
+    transconductance = np.asarray(transconductance, dtype=complex)
+    if frequency.size != transconductance.size or frequency.size < 10:
+        raise MeasurementError("error-amplifier sweep too short")
+    if not np.all(np.isfinite(transconductance)) or np.any(transconductance == 0):
+        raise MeasurementError("an error-amplifier value is zero or not finite")
+    magnitude = np.abs(transconductance)
+    middle = float(np.min(magnitude[(frequency > 1e5) & (frequency < 1e7)], initial=np.inf))
+    if not math.isfinite(middle):
+        raise MeasurementError("the error-amplifier sweep must cover 0.1 to 10 MHz")
+    servo = max(float(magnitude[0]) - middle, 1e-9)
+    corner = frequency[np.argmin(np.abs(magnitude - (middle + servo / math.sqrt(2))))]
+
+    def residual(p):
+        error = np.log(amplifier_transconductance(frequency, *np.exp(p)) / transconductance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([middle, 1e-9, servo, 1 / (2 * math.pi * corner)])
+    p, _ = levenberg_marquardt(residual, start)
+    return dict(zip(("gm", "tau", "gm_servo", "tau_servo"), (float(v) for v in np.exp(p))))
+
+
+def input_admittance(frequency, c_in, r_servo, c_servo):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return s * c_in + s * c_servo / (1 + s * r_servo * c_servo)
+
+
+def fit_input(frequency, admittance):
+    """c_in, r_servo and c_servo from the admittance at vfb."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if frequency.size < 10 or not np.all(capacitance > 0):
+        raise MeasurementError("the error amplifier's input is not capacitive")
+    high, low = float(capacitance[-1]), float(capacitance[0])
+    servo = max(low - high, 1e-16)
+    corner = frequency[np.argmin(np.abs(capacitance - (high + servo / 2)))]
+
+    def residual(p):
+        error = np.log(input_admittance(frequency, *np.exp(p)) / admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([high, 1 / (2 * math.pi * corner * servo), servo])
+    p, _ = levenberg_marquardt(residual, start)
+    return dict(zip(("c_in", "r_servo", "c_servo"), (float(v) for v in np.exp(p))))
+
+
+def fit_limit(step, current, gm):
+    """Limit of a tanh transconductance from the currents of steps of one sign."""
+    step = np.abs(np.asarray(step, dtype=float))
+    current = np.abs(np.asarray(current, dtype=float))
+    if step.size != current.size or step.size < 2:
+        raise MeasurementError("a current limit needs two or more steps")
+
+    def residual(p):
+        limit = _exp(p[0])
+        return limit * np.tanh(gm * step / limit) / current - 1
+
+    p, _ = levenberg_marquardt(residual, [math.log(1.2 * float(np.max(current)))])
+    return _exp(p[0])

@@ -1,0 +1,190 @@
+// ----------------------------------------------------------------------------
+// ldo_model.va          behavioural model of the LDO150 blocks
+// ----------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+`define SOFTPLUS(x) ((x) > 0 ? (x) + ln(1 + exp(-(x))) : ln(1 + exp(x)))
+`define SIGMOID(x)  ((x) > 0 ? 1 / (1 + exp(-(x))) : exp(x) / (1 + exp(x)))
+
+// ----------------------------------------------------------------------------
+// Core: pass device, gate capacitance, current amplifier and Cf
+// ----------------------------------------------------------------------------
+// The pass device follows the EKV interpolation from weak inversion to
+// triode, with mobility reduction. The current amplifier is a shunt-feedback
+// stage: Cf feeds node ca, Mf1 (gm1) sinks from n1, the feedback resistance
+// between n1 and ca falls with the pass current, and Mf2 drives the gate
+// against the cascoded source ib2. x1 and x2 carry the cascode poles of the
+// two stages as lagged copies of the ca and n1 voltages.
+
+module ldo_core_model(vin, vss, gate, vout, cf_top);
+    inout vin, vss, gate, vout, cf_top;
+    electrical vin, vss, gate, vout, cf_top;
+    electrical ca, n1, x1, x2, xs;
+
+    // pass device
+    parameter real is      = 1e-3   from (0:inf);
+    parameter real vth     = 0.8;
+    parameter real n       = 1.5    from (0:inf);
+    parameter real lambda  = 0;
+    parameter real theta   = 0;
+    parameter real theta2  = 0;
+    parameter real i_out   = 0;
+
+    // gate and drain capacitance
+    parameter real cgs0    = 1e-12  from [0:inf);
+    parameter real cgs1    = 0;
+    parameter real cgd     = 0      from [0:inf);
+    parameter real cdb     = 0      from [0:inf);
+    parameter real g_gate  = 0      from [0:inf);
+
+    // current amplifier
+    parameter real cf      = 0.55e-12 from (0:inf);
+    parameter real c1      = 50e-15   from (0:inf);
+    parameter real c2      = 100e-15  from (0:inf);
+    parameter real gm1     = 0.3e-3   from (0:inf);
+    parameter real gm2     = 0.4e-3   from (0:inf);
+    parameter real tau1    = 0.1e-9   from (0:inf);
+    parameter real tau2    = 0.1e-9   from (0:inf);
+    parameter real vq      = 0.6;
+
+    // gain schedule: Rf shunted by rsh plus a conductance of i_sched / vsh,
+    // i_sched following the pass current with a time constant q_sched / i_sched
+    parameter real rf      = 40e3     from (0:inf);
+    parameter real rsh     = 5e3      from [0:inf);
+    parameter real vsh     = 1        from (0:inf);
+    parameter real q_sched = 0        from [0:inf);
+
+    // output stage: Mf2 in moderate inversion against the source ib2
+    parameter real ib2     = 40e-6    from (0:inf);
+    parameter real inv     = 0        from (-20:20);
+    parameter real idn_max = 1e-3     from (0:inf);
+
+    real vsg, vsd, phi, uf, ur, veff, i_pass, i_sense, i_sched, g_fb, vslope, vn, i_mf2;
+
+    analog begin
+        phi = $vt;
+
+        // pass device
+        vsg  = V(vin, gate);
+        vsd  = V(vin, vout);
+        uf   = (vsg - vth) / (2 * n * phi);
+        ur   = (vsg - vth - n * vsd) / (2 * n * phi);
+        veff = 2 * n * phi * `SOFTPLUS(uf);
+        i_pass = is * (pow(`SOFTPLUS(uf), 2) - pow(`SOFTPLUS(ur), 2))
+                 * (1 + lambda * vsd) / (1 + theta * veff + theta2 * veff * veff);
+        I(vin, vout) <+ i_pass;
+        I(vout, vss) <+ i_out;
+
+        // gate and drain capacitance
+        I(vin, gate) <+ ddt(cgs0 * vsg + 0.5 * cgs1 * vsg * vsg);
+        I(gate, vout) <+ cgd * ddt(V(gate, vout));
+        I(vout, vss) <+ cdb * ddt(V(vout, vss));
+        I(gate, vss) <+ g_gate * V(gate, vss);
+
+        // input stage and feedback
+        I(cf_top, ca) <+ cf * ddt(V(cf_top, ca));
+        I(ca, vss) <+ c1 * ddt(V(ca, vss));
+        I(n1, vss) <+ c2 * ddt(V(n1, vss));
+
+        // xs holds ln(i_sched / 1 mA)
+        i_sense = 0.5 * (i_pass + sqrt(i_pass * i_pass + 1e-14));
+        i_sched = 1e-3 * limexp(V(xs));
+        I(xs) <+ i_sched / 1e-3 - i_sense / 1e-3;
+        I(xs) <+ q_sched / 1e-3 * ddt(V(xs));
+        g_fb    = 1 / rf + 1 / (rsh + vsh / i_sched);
+        I(n1, ca) <+ g_fb * V(n1, ca);
+
+        I(x1) <+ V(x1) - (V(ca, vss) - vq);
+        I(x1) <+ tau1 * ddt(V(x1));
+        I(n1, vss) <+ gm1 * V(x1);
+
+        // output stage
+        I(x2) <+ V(x2) - (V(n1, vss) - vq);
+        I(x2) <+ tau2 * ddt(V(x2));
+        vslope = 2 * ib2 * `SIGMOID(inv) / (gm2 * `SOFTPLUS(inv));
+        vn     = inv + V(x2) / vslope;
+        i_mf2  = ib2 * pow(`SOFTPLUS(vn) / `SOFTPLUS(inv), 2);
+        i_mf2  = i_mf2 / pow(1 + pow(i_mf2 / idn_max, 4), 0.25);
+        I(gate, vss) <+ i_mf2 - ib2;
+    end
+endmodule
+
+// ----------------------------------------------------------------------------
+// Error amplifier with its DC servo
+// ----------------------------------------------------------------------------
+// The folded cascode is a transconductance with one pole and tanh limits on
+// each side. The servo adds a transconductance behind a slow pole, so the DC
+// gain is the sum of both.
+
+module ldo_error_amp_model(vss, vref, vfb, gate);
+    inout vss, vref, vfb, gate;
+    electrical vss, vref, vfb, gate;
+    electrical xe, xs, sv;
+
+    parameter real gm        = 0.2e-3  from (0:inf);
+    parameter real tau       = 2e-9    from (0:inf);
+    parameter real i_source  = 20e-6   from (0:inf);
+    parameter real i_sink    = 20e-6   from (0:inf);
+    parameter real gm_servo  = 10e-3   from [0:inf);
+    parameter real tau_servo = 100e-6  from (0:inf);
+    parameter real g_out     = 1e-6    from [0:inf);
+    parameter real c_out     = 0       from [0:inf);
+    parameter real c_in      = 0.15e-12 from [0:inf);
+    parameter real r_servo   = 64e3    from (0:inf);
+    parameter real c_servo   = 0.2e-12 from [0:inf);
+
+    real x, i_main;
+
+    analog begin
+        I(xe) <+ V(xe) - V(vfb, vref);
+        I(xe) <+ tau * ddt(V(xe));
+        x = V(xe);
+        if (x > 0)
+            i_main = i_source * tanh(gm * x / i_source);
+        else
+            i_main = i_sink * tanh(gm * x / i_sink);
+
+        I(xs) <+ V(xs) - V(vfb, vref);
+        I(xs) <+ tau_servo * ddt(V(xs));
+
+        // current into the gate
+        I(vss, gate) <+ i_main + gm_servo * V(xs);
+        I(gate, vss) <+ g_out * V(gate, vss) + c_out * ddt(V(gate, vss));
+
+        // input load
+        I(vfb, vss) <+ c_in * ddt(V(vfb, vss));
+        I(vfb, sv)  <+ V(vfb, sv) / r_servo;
+        I(sv, vss)  <+ c_servo * ddt(V(sv, vss));
+    end
+endmodule
+
+// ----------------------------------------------------------------------------
+// Feedback divider and output capacitor
+// ----------------------------------------------------------------------------
+
+module ldo_divider_model(vout, vfb, vss);
+    inout vout, vfb, vss;
+    electrical vout, vfb, vss;
+
+    parameter real r_top = 50e3   from (0:inf);
+    parameter real r_bot = 200e3  from (0:inf);
+    parameter real c_ff  = 1e-12  from [0:inf);
+
+    analog begin
+        I(vout, vfb) <+ V(vout, vfb) / r_top + c_ff * ddt(V(vout, vfb));
+        I(vfb, vss)  <+ V(vfb, vss) / r_bot;
+    end
+endmodule
+
+module ldo_cout_model(vout, vss);
+    inout vout, vss;
+    electrical vout, vss;
+
+    parameter real c = 100e-12 from (0:inf);
+
+    analog begin
+        I(vout, vss) <+ c * ddt(V(vout, vss));
+    end
+endmodule
