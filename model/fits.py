@@ -25,6 +25,11 @@ def levenberg_marquardt(residual, start, iterations=300, tolerance=1e-10):
     The Jacobian is taken by forward differences. Returns (p, cost), cost
     being the sum of squared residuals.
     """
+    with np.errstate(all="ignore"):
+        return _minimise(residual, start, iterations, tolerance)
+
+
+def _minimise(residual, start, iterations, tolerance):
     p = np.asarray(start, dtype=float).copy()
     r = residual(p)
     cost = float(np.sum(r * r))
@@ -76,7 +81,7 @@ def thermal_voltage(temp_c):
 # Pass device
 # ----------------------------------------------------------------------------
 
-PASS_NAMES = ("is", "vth", "n", "lambda", "theta", "theta2", "i_out")
+PASS_NAMES = ("is", "vth", "n", "lambda", "theta", "i_out")
 
 
 def pass_current(params, vsg, vsd, phi):
@@ -87,8 +92,9 @@ def pass_current(params, vsg, vsd, phi):
     forward = softplus((vsg - params["vth"]) / (2 * n * phi))
     reverse = softplus((vsg - params["vth"] - n * vsd) / (2 * n * phi))
     veff = 2 * n * phi * forward
-    current = (params["is"] * (forward ** 2 - reverse ** 2) * (1 + params["lambda"] * vsd)
-               / (1 + params["theta"] * veff + params["theta2"] * veff ** 2))
+    modulation = 1 + params["lambda"] * np.sqrt(vsd * vsd + 1e-4)
+    current = (params["is"] * (forward ** 2 - reverse ** 2) * modulation
+               / (1 + params["theta"] * veff))
     return current - params["i_out"]
 
 
@@ -107,11 +113,12 @@ def fit_pass_device(vsg, vsd, current, phi, low=3e-5, high=3e-2):
                                f"{low:g} and {high:g} A")
     x, y, i = vsg[inside], vsd[inside], current[inside]
 
-    # theta2 = a^2 + b with b > 0 keeps the mobility term positive at any veff
+    # Positive lambda and theta keep the current rising with vsg and vsd
+    # everywhere, so the law has no second operating point far outside the
+    # fitted range.
     def unpack(p):
-        a, b = p[4], _exp(p[5])
-        return dict(zip(PASS_NAMES, (_exp(p[0]), p[1], _exp(p[2]), p[3], 2 * a,
-                                     a * a + b, p[6] * 1e-6)))
+        return dict(zip(PASS_NAMES, (_exp(p[0]), p[1], _exp(p[2]), _exp(p[3]), _exp(p[4]),
+                                     p[5] * 1e-6)))
 
     def residual(p):
         model = pass_current(unpack(p), x, y, phi)
@@ -121,7 +128,7 @@ def fit_pass_device(vsg, vsd, current, phi, low=3e-5, high=3e-2):
     near = x[np.argmin(np.abs(np.log(i / 1e-4)))]
     best = None
     for vth in (near - 0.3, near - 0.15, near):
-        start = [math.log(1e-3), vth, math.log(1.4), 0.1, 0.2, math.log(0.1), 0.0]
+        start = [math.log(1e-3), vth, math.log(1.4), math.log(0.3), math.log(0.5), 0.0]
         p, cost = levenberg_marquardt(residual, start, iterations=400)
         if best is None or cost < best[1]:
             best = (p, cost)
@@ -334,8 +341,9 @@ def fit_output_stage(input_current, drive, params, resistance):
         raise MeasurementError("the output stage needs drive of both signs")
     scale = float(np.max(np.abs(drive)))
 
+    # inv is held inside +-15, where the law is already exponential or square
     def unpack(p):
-        return dict(params, ib2=_exp(p[0]), inv=p[1], idn_max=_exp(p[2]))
+        return dict(params, ib2=_exp(p[0]), inv=15 * math.tanh(p[1] / 15), idn_max=_exp(p[2]))
 
     def residual(p):
         return (static_drive(input_current, unpack(p), resistance) - drive) / scale

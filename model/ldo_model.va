@@ -8,11 +8,21 @@
 `define SOFTPLUS(x) ((x) > 0 ? (x) + ln(1 + exp(-(x))) : ln(1 + exp(x)))
 `define SIGMOID(x)  ((x) > 0 ? 1 / (1 + exp(-(x))) : exp(x) / (1 + exp(x)))
 
+// Share of its current that an output keeps with headroom v above its knee
+`define HEADROOM(v) (0.5 * (1 + tanh(((v) - 0.1) / 0.03)))
+
+// Current into a node from an output that loses its pull-up near one rail
+// and its pull-down near the other
+`define LIMITED(i, up, down) (0.5 * (i) * ((up) + (down)) \
+                             + 0.5 * sqrt((i) * (i) + 1e-18) * ((up) - (down)))
+
 // ----------------------------------------------------------------------------
 // Core: pass device, gate capacitance, current amplifier and Cf
 // ----------------------------------------------------------------------------
 // The pass device follows the EKV interpolation from weak inversion to
-// triode, with mobility reduction. The current amplifier is a shunt-feedback
+// triode, with mobility reduction. Channel-length modulation takes |vsd|,
+// so the law keeps its sign in reverse. The gate drives keep their currents
+// only inside the rails, so no operating point can put the gate outside. The current amplifier is a shunt-feedback
 // stage: Cf feeds node ca, Mf1 (gm1) sinks from n1, the feedback resistance
 // between n1 and ca falls with the pass current, and Mf2 drives the gate
 // against the cascoded source ib2. x1 and x2 carry the cascode poles of the
@@ -27,9 +37,8 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
     parameter real is      = 1e-3   from (0:inf);
     parameter real vth     = 0.8;
     parameter real n       = 1.5    from (0:inf);
-    parameter real lambda  = 0;
-    parameter real theta   = 0;
-    parameter real theta2  = 0;
+    parameter real lambda  = 0      from [0:inf);
+    parameter real theta   = 0      from [0:inf);
     parameter real i_out   = 0;
 
     // gate and drain capacitance
@@ -62,6 +71,7 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
     parameter real idn_max = 1e-3     from (0:inf);
 
     real vsg, vsd, phi, uf, ur, veff, i_pass, i_sense, i_sched, g_fb, vslope, vn, i_mf2;
+    real up, down;
 
     analog begin
         phi = $vt;
@@ -73,7 +83,7 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
         ur   = (vsg - vth - n * vsd) / (2 * n * phi);
         veff = 2 * n * phi * `SOFTPLUS(uf);
         i_pass = is * (pow(`SOFTPLUS(uf), 2) - pow(`SOFTPLUS(ur), 2))
-                 * (1 + lambda * vsd) / (1 + theta * veff + theta2 * veff * veff);
+                 * (1 + lambda * sqrt(vsd * vsd + 1e-4)) / (1 + theta * veff);
         I(vin, vout) <+ i_pass;
         I(vout, vss) <+ i_out;
 
@@ -107,7 +117,9 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
         vn     = inv + V(x2) / vslope;
         i_mf2  = ib2 * pow(`SOFTPLUS(vn) / `SOFTPLUS(inv), 2);
         i_mf2  = i_mf2 / pow(1 + pow(i_mf2 / idn_max, 4), 0.25);
-        I(gate, vss) <+ i_mf2 - ib2;
+        up     = `HEADROOM(V(vin, gate));
+        down   = `HEADROOM(V(gate, vss));
+        I(vss, gate) <+ ib2 * up - i_mf2 * down;
     end
 endmodule
 
@@ -118,9 +130,9 @@ endmodule
 // each side. The servo adds a transconductance behind a slow pole, so the DC
 // gain is the sum of both.
 
-module ldo_error_amp_model(vss, vref, vfb, gate);
-    inout vss, vref, vfb, gate;
-    electrical vss, vref, vfb, gate;
+module ldo_error_amp_model(vin, vss, vref, vfb, gate);
+    inout vin, vss, vref, vfb, gate;
+    electrical vin, vss, vref, vfb, gate;
     electrical xe, xs, sv;
 
     parameter real gm        = 0.2e-3  from (0:inf);
@@ -135,7 +147,7 @@ module ldo_error_amp_model(vss, vref, vfb, gate);
     parameter real r_servo   = 64e3    from (0:inf);
     parameter real c_servo   = 0.2e-12 from [0:inf);
 
-    real x, i_main;
+    real x, i_main, i_out;
 
     analog begin
         I(xe) <+ V(xe) - V(vfb, vref);
@@ -150,7 +162,8 @@ module ldo_error_amp_model(vss, vref, vfb, gate);
         I(xs) <+ tau_servo * ddt(V(xs));
 
         // current into the gate
-        I(vss, gate) <+ i_main + gm_servo * V(xs);
+        i_out = i_main + gm_servo * V(xs);
+        I(vss, gate) <+ `LIMITED(i_out, `HEADROOM(V(vin, gate)), `HEADROOM(V(gate, vss)));
         I(gate, vss) <+ g_out * V(gate, vss) + c_out * ddt(V(gate, vss));
 
         // input load

@@ -319,7 +319,7 @@ def model_deck(environment, cards):
         card("cout_card", "ldo_cout_model", cards["cout"]),
         ".subckt ldo_model vin vss vout vref",
         "Ncore vin vss gate vout vout core_card",
-        "Nea vss vref vfb gate ea_card",
+        "Nea vin vss vref vfb gate ea_card",
         "Ndivider vout vfb vss divider_card",
         "Ncout vout vss cout_card",
         *wire_loads(ROOT / "circuit" / "ldo_top.spice"),
@@ -500,6 +500,8 @@ def environment_from(variables):
 
 
 def main():
+    # Python's own warnings would reach the log as "name = value" lines
+    np.seterr(all="ignore")
     try:
         environment = environment_from(os.environ)
         folder = environment["folder"]
