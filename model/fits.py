@@ -155,6 +155,50 @@ def fit_line(x, y):
 
 
 # ----------------------------------------------------------------------------
+# Output current against the gate voltage
+# ----------------------------------------------------------------------------
+
+def output_current(voltage, vin, offset, g_out, i_knee, v_knee):
+    """Current into the gate from an output: a conductance, and a pull-up
+    that fades exponentially as the gate nears vin."""
+    voltage = np.asarray(voltage, dtype=float)
+    return offset - g_out * voltage - i_knee * np.exp((voltage - vin) / v_knee)
+
+
+def fit_output_current(voltage, current, vin, knees=np.geomspace(0.01, 0.5, 60)):
+    """offset, g_out, i_knee and v_knee of output_current, by least squares.
+
+    For each v_knee of the grid the other three enter linearly, so each trial
+    is a linear fit, and the best v_knee is refined on its grid.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.size != current.size or voltage.size < 5:
+        raise MeasurementError("an output curve needs five or more points")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise MeasurementError("an output curve holds a value that is not finite")
+
+    def solve(v_knee):
+        basis = np.column_stack([np.ones_like(voltage), -voltage,
+                                 -np.exp((voltage - vin) / v_knee)])
+        coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - current) ** 2))
+
+    errors = [solve(v)[1] for v in knees]
+    index = int(np.argmin(errors))
+    v_knee = float(knees[index]) if index == len(knees) - 1 else best_on_grid(knees, errors)
+    (offset, g_out, i_knee), _ = solve(v_knee)
+
+    # A knee of the wrong sign would make a pull-up that grows towards vin.
+    if i_knee < 0:
+        basis = np.column_stack([np.ones_like(voltage), -voltage])
+        (offset, g_out), *_ = np.linalg.lstsq(basis, current, rcond=None)
+        i_knee = 0.0
+    return {"offset": float(offset), "g_out": float(g_out), "i_knee": float(i_knee),
+            "v_knee": v_knee}
+
+
+# ----------------------------------------------------------------------------
 # Current amplifier, small signal
 # ----------------------------------------------------------------------------
 

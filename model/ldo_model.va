@@ -26,7 +26,8 @@
 // stage: Cf feeds node ca, Mf1 (gm1) sinks from n1, the feedback resistance
 // between n1 and ca falls with the pass current, and Mf2 drives the gate
 // against the cascoded source ib2. x1 and x2 carry the cascode poles of the
-// two stages as lagged copies of the ca and n1 voltages.
+// two stages as lagged copies of the ca and n1 voltages. The cascoded
+// sources on the gate fade near vin like those of the error amplifier.
 
 module ldo_core_model(vin, vss, gate, vout, cf_top);
     inout vin, vss, gate, vout, cf_top;
@@ -46,7 +47,9 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
     parameter real cgs1    = 0;
     parameter real cgd     = 0      from [0:inf);
     parameter real cdb     = 0      from [0:inf);
-    parameter real g_gate  = 0      from [0:inf);
+    parameter real g_gate  = 0;
+    parameter real i_knee  = 0      from [0:inf);
+    parameter real v_knee  = 0.1    from (0:inf);
 
     // current amplifier
     parameter real cf      = 0.55e-12 from (0:inf);
@@ -91,7 +94,7 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
         I(vin, gate) <+ ddt(cgs0 * vsg + 0.5 * cgs1 * vsg * vsg);
         I(gate, vout) <+ cgd * ddt(V(gate, vout));
         I(vout, vss) <+ cdb * ddt(V(vout, vss));
-        I(gate, vss) <+ g_gate * V(gate, vss);
+        I(gate, vss) <+ g_gate * V(gate, vss) + i_knee * limexp(-V(vin, gate) / v_knee);
 
         // input stage and feedback
         I(cf_top, ca) <+ cf * ddt(V(cf_top, ca));
@@ -127,7 +130,8 @@ endmodule
 // Error amplifier with its DC servo
 // ----------------------------------------------------------------------------
 // The folded cascode is a transconductance with one pole and tanh limits on
-// each side. The servo adds a transconductance behind a slow pole, so the DC
+// each side. Its output current fades as the gate nears vin, where the
+// PMOS cascodes lose their headroom. The servo adds a transconductance behind a slow pole, so the DC
 // gain is the sum of both.
 
 module ldo_error_amp_model(vin, vss, vref, vfb, gate);
@@ -141,7 +145,9 @@ module ldo_error_amp_model(vin, vss, vref, vfb, gate);
     parameter real i_sink    = 20e-6   from (0:inf);
     parameter real gm_servo  = 10e-3   from [0:inf);
     parameter real tau_servo = 100e-6  from (0:inf);
-    parameter real g_out     = 1e-6    from [0:inf);
+    parameter real g_out     = 1e-6;
+    parameter real i_knee    = 0       from [0:inf);
+    parameter real v_knee    = 0.1     from (0:inf);
     parameter real c_out     = 0       from [0:inf);
     parameter real c_in      = 0.15e-12 from [0:inf);
     parameter real r_servo   = 64e3    from (0:inf);
@@ -164,7 +170,8 @@ module ldo_error_amp_model(vin, vss, vref, vfb, gate);
         // current into the gate
         i_out = i_main + gm_servo * V(xs);
         I(vss, gate) <+ `LIMITED(i_out, `HEADROOM(V(vin, gate)), `HEADROOM(V(gate, vss)));
-        I(gate, vss) <+ g_out * V(gate, vss) + c_out * ddt(V(gate, vss));
+        I(gate, vss) <+ g_out * V(gate, vss) + i_knee * limexp(-V(vin, gate) / v_knee);
+        I(gate, vss) <+ c_out * ddt(V(gate, vss));
 
         // input load
         I(vfb, vss) <+ c_in * ddt(V(vfb, vss));

@@ -95,13 +95,20 @@ def dc_deck(environment):
              "xcorep vin 0 gp op cp ibc_p sense_p ldo_core",
              "vdv dv 0 1.5",
              "xdiv dv 0 dfb dlo dhi fb_divider",
+             bias_fixture("e"),
+             "vre re 0 {vref}",
+             "vfe fe 0 {vref}",
+             f"voe oe 0 {vdd - 1.0:.4f}",
+             "xea vin 0 re fe oe ibe_e error_amp",
              CONTROL_HEAD]
     for index, vout in enumerate(VOUT_HOLD):
         lines.append(f"alter vop dc={vout}")
         lines.append(f"dc vgp {vdd - high:.4f} {vdd - low:.4f} {step}")
-        lines.append(f"wrdata pass_{index}.txt i(vop)")
+        lines.append(f"wrdata pass_{index}.txt i(vop) i(vgp)")
     lines += ["dc vdv 1.4 1.6 0.1",
               "wrdata divider_dc.txt v(dfb) i(vdv)",
+              f"dc voe {vdd - high:.4f} {vdd - low:.4f} {2 * step}",
+              "wrdata error_amp_dc.txt i(voe)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -345,13 +352,22 @@ def capacitance(frequency, current, target=1e6):
 
 
 def read_pass(folder, vdd):
-    vsg, vsd, current = [], [], []
+    """vsg, vsd, current into vout and current into the gate, of the DC sweeps."""
+    vsg, vsd, current, drive = [], [], [], []
     for index, vout in enumerate(VOUT_HOLD):
-        gate, (values,) = read_columns(folder / f"pass_{index}.txt", 1)
+        gate, (values, gate_current) = read_columns(folder / f"pass_{index}.txt", 2)
         vsg.append(vdd - gate)
         vsd.append(np.full_like(gate, vdd - vout))
         current.append(values)
-    return np.concatenate(vsg), np.concatenate(vsd), np.concatenate(current)
+        drive.append(gate_current)
+    return tuple(np.concatenate(a) for a in (vsg, vsd, current, drive))
+
+
+def gate_output(voltage, current, gates, vdd, margin=0.05):
+    """Conductance and knee of an output on the gate, over the step's gate swing."""
+    inside = (voltage >= min(gates) - margin) & (voltage <= max(gates) + margin)
+    fitted = fits.fit_output_current(voltage[inside], current[inside], vdd)
+    return {key: fitted[key] for key in ("g_out", "i_knee", "v_knee")}
 
 
 def gate_for(vsg, current, load):
@@ -379,7 +395,7 @@ def characterise(folder, environment):
 
     # DC: pass device and divider
     run_deck(folder, "model_dc", dc_deck(environment))
-    vsg, vsd, current = read_pass(folder, vdd)
+    vsg, vsd, current, gate_drive = read_pass(folder, vdd)
     nominal = np.isclose(vsd, vdd - VOUT)
     passes = fits.fit_pass_device(vsg, vsd, current, phi)
     vsg_loads = [gate_for(vsg[nominal], current[nominal], load) for load in LOADS]
@@ -392,6 +408,11 @@ def characterise(folder, environment):
     if not (total_slope > 0 and 0 < ratio < 1):
         raise MeasurementError("the divider's DC run gives no resistance or ratio")
     divider_total = 1 / total_slope
+
+    # Outputs on the gate against its voltage, over the step's swing
+    core_output = gate_output(vdd - vsg[nominal], gate_drive[nominal], gates, vdd)
+    output, (ea_drive,) = read_columns(folder / "error_amp_dc.txt", 1)
+    ea_output = gate_output(output, ea_drive, gates, vdd)
 
     # AC: current amplifier, gate, error amplifier, divider, output capacitor
     run_deck(folder, "model_ac", ac_deck(environment, gates, ratio))
@@ -411,9 +432,8 @@ def characterise(folder, environment):
 
     frequency, vectors = read_columns(folder / "ac_gate.txt", cores + 1, complex_values=True)
     gate_caps = [capacitance(frequency, -vectors[k]) for k in range(cores)]
-    g_gate = float(np.median([at(frequency, -vectors[k], 1e5).real for k in range(cores)]))
     error_amp["c_out"] = max(capacitance(frequency, -vectors[cores]), 0.0)
-    error_amp["g_out"] = max(float(at(frequency, -vectors[cores], 1e5).real), 0.0)
+    error_amp.update(ea_output)
 
     frequency, vectors = read_columns(folder / "ac_vout.txt", 2 * cores + 2, complex_values=True)
     cgd = float(np.mean([capacitance(frequency, vectors[2 * k]) for k in range(cores)]))
@@ -445,7 +465,8 @@ def characterise(folder, environment):
 
     core = dict(passes)
     core.update(cgs0=max(cgs0, 0.0), cgs1=cgs1, cgd=max(cgd, 0.0), cdb=max(drain - cgd, 0.0),
-                g_gate=max(g_gate, 0.0))
+                g_gate=core_output["g_out"], i_knee=core_output["i_knee"],
+                v_knee=core_output["v_knee"])
     core.update(amplifier)
     core.update(schedule)
     core.update(stage)
