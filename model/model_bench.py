@@ -473,10 +473,10 @@ def characterise(folder, environment):
 
     # Schedule lag: a gate step from the lightest load to the next, on the
     # transistors and on the model over a grid of q_sched
-    run_deck(folder, "model_schedule", schedule_deck(environment, gates[0], gates[1]))
+    run_deck(folder, "model_schedule", schedule_deck(environment, gates[0], gates[2]))
     time, (stepped, held) = read_columns(folder / "schedule.txt", 2)
     shape = fits.transition_shape(time - SCHEDULE_STEP, stepped - held)
-    run_deck(folder, "model_schedule_fit", schedule_model_deck(environment, gates[0], gates[1], core))
+    run_deck(folder, "model_schedule_fit", schedule_model_deck(environment, gates[0], gates[2], core))
     model_time, vectors = read_columns(folder / "schedule_model.txt", 2 * len(SCHEDULE_GRID))
     errors = []
     for index in range(len(SCHEDULE_GRID)):
