@@ -506,6 +506,13 @@ def undershoot_error(model_mv, transistor_mv):
     return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
+def compare_steps(folder):
+    """Load-step records of the model and the transistors, and their undershoot error."""
+    model = measure_file(folder / "model_step.txt")
+    transistors = measure_file(folder / "transistor_step.txt")
+    return model, transistors, undershoot_error(model.undershoot_mv, transistors.undershoot_mv)
+
+
 def environment_from(variables):
     try:
         return {
@@ -535,9 +542,7 @@ def main():
 
         run_deck(folder, "model_step", model_deck(environment, cards))
         run_deck(folder, "transistor_step", transistor_deck(environment))
-        model = measure_file(folder / "model_step.txt")
-        transistors = measure_file(folder / "transistor_step.txt")
-        error = undershoot_error(model.undershoot_mv, transistors.undershoot_mv)
+        model, transistors, error = compare_steps(folder)
     except (BenchError, MeasurementError, OSError) as failure:
         print(f"model_bench: {failure}", file=sys.stderr)
         return 1
