@@ -2,7 +2,6 @@
 // ldo_model.va          behavioural model of the LDO150 blocks
 // ----------------------------------------------------------------------------
 
-`include "constants.vams"
 `include "disciplines.vams"
 
 `define SOFTPLUS(x) ((x) > 0 ? (x) + ln(1 + exp(-(x))) : ln(1 + exp(x)))
@@ -21,13 +20,19 @@
 // ----------------------------------------------------------------------------
 // The pass device follows the EKV interpolation from weak inversion to
 // triode, with mobility reduction. Channel-length modulation takes |vsd|,
-// so the law keeps its sign in reverse. The gate drives keep their currents
-// only inside the rails, so no operating point can put the gate outside. The current amplifier is a shunt-feedback
-// stage: Cf feeds node ca, Mf1 (gm1) sinks from n1, the feedback resistance
-// between n1 and ca falls with the pass current, and Mf2 drives the gate
-// against the cascoded source ib2. x1 and x2 carry the cascode poles of the
-// two stages as lagged copies of the ca and n1 voltages. The cascoded
-// sources on the gate fade near vin like those of the error amplifier.
+// so the law keeps its sign in reverse.
+//
+// The current amplifier is a shunt-feedback stage. Cf feeds node ca, Mf1
+// (gm1) sinks from n1, and Mf2 drives the gate against the cascoded source
+// ib2. x1 and x2 are lagged copies of the ca and n1 voltages, which carry
+// the cascode poles of the two stages. The feedback resistance between n1
+// and ca falls as the scheduled current i_sched rises, and i_sched follows
+// the pass current with a time constant of q_sched / i_sched, as the
+// schedule's diode node does.
+//
+// The gate drives keep their currents only inside the rails, so that no
+// operating point can put the gate outside them, and the cascoded sources
+// on the gate fade near vin (i_knee, v_knee).
 
 module ldo_core_model(vin, vss, gate, vout, cf_top);
     inout vin, vss, gate, vout, cf_top;
@@ -61,8 +66,7 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
     parameter real tau2    = 0.1e-9   from (0:inf);
     parameter real vq      = 0.6;
 
-    // gain schedule: Rf shunted by rsh plus a conductance of i_sched / vsh,
-    // i_sched following the pass current with a time constant q_sched / i_sched
+    // gain schedule: Rf shunted by rsh plus a conductance of i_sched / vsh
     parameter real rf      = 40e3     from (0:inf);
     parameter real rsh     = 5e3      from [0:inf);
     parameter real vsh     = 1        from (0:inf);
@@ -130,9 +134,9 @@ endmodule
 // Error amplifier with its DC servo
 // ----------------------------------------------------------------------------
 // The folded cascode is a transconductance with one pole and tanh limits on
-// each side. Its output current fades as the gate nears vin, where the
-// PMOS cascodes lose their headroom. The servo adds a transconductance behind a slow pole, so the DC
-// gain is the sum of both.
+// each side. The servo adds a transconductance behind a slow pole, so the
+// DC gain is the sum of both. The output fades as the gate nears vin, where
+// the PMOS cascodes lose their headroom.
 
 module ldo_error_amp_model(vin, vss, vref, vfb, gate);
     inout vin, vss, vref, vfb, gate;
@@ -156,6 +160,7 @@ module ldo_error_amp_model(vin, vss, vref, vfb, gate);
     real x, i_main, i_out;
 
     analog begin
+        // folded cascode
         I(xe) <+ V(xe) - V(vfb, vref);
         I(xe) <+ tau * ddt(V(xe));
         x = V(xe);
@@ -164,6 +169,7 @@ module ldo_error_amp_model(vin, vss, vref, vfb, gate);
         else
             i_main = i_sink * tanh(gm * x / i_sink);
 
+        // servo
         I(xs) <+ V(xs) - V(vfb, vref);
         I(xs) <+ tau_servo * ddt(V(xs));
 

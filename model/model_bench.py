@@ -34,6 +34,12 @@ RAMP_TIME = 40e-9
 STEP_SIZES = (0.01, 0.03, 0.1, 0.3)
 STEP_TIME = 30e-9
 
+# gate step for the schedule lag, and the grid of q_sched tried on the model
+SCHEDULE_STEP = 30e-9
+SCHEDULE_STOP = 90e-9
+SCHEDULE_SLOPE = -1e6
+SCHEDULE_GRID = np.logspace(-15, -10.5, 19)
+
 # load pulse, with the load-step bench's edges and levels
 PULSE = "pwl(0 0.1m 0.5u 0.1m 0.6u 10m 2.7u 10m 2.8u 0.1m)"
 PULSE_STOP = "4.9u"
@@ -208,12 +214,6 @@ def tran_deck(environment, gate, vref):
         f"tran 0.25n {stop * 1e9:.0f}n",
         "wrdata drive.txt i(vgr) i(vcr) i(voe)",
         ".endc", ".end", ""])
-
-
-SCHEDULE_STEP = 30e-9
-SCHEDULE_STOP = 90e-9
-SCHEDULE_SLOPE = -1e6
-SCHEDULE_GRID = np.logspace(-15, -10.5, 19)
 
 
 def schedule_fixtures(gate_from, gate_to, core, suffix=""):
@@ -403,7 +403,7 @@ def characterise(folder, environment):
     currents = [float(i) for i in fits.pass_current(passes, vsg_loads, vdd - VOUT, phi)]
 
     level, (tap, supply) = read_columns(folder / "divider_dc.txt", 2)
-    total_offset, total_slope = fits.fit_line(level, -supply)
+    _, total_slope = fits.fit_line(level, -supply)
     ratio = float(np.mean(tap / level))
     if not (total_slope > 0 and 0 < ratio < 1):
         raise MeasurementError("the divider's DC run gives no resistance or ratio")
@@ -471,8 +471,8 @@ def characterise(folder, environment):
     core.update(schedule)
     core.update(stage)
 
-    # Schedule lag: a gate step from the lightest load to the next, on the
-    # transistors and on the model over a grid of q_sched
+    # Schedule lag: a gate step from 0.1 to 1 mA, on the transistors and on
+    # the model over a grid of q_sched
     run_deck(folder, "model_schedule", schedule_deck(environment, gates[0], gates[2]))
     time, (stepped, held) = read_columns(folder / "schedule.txt", 2)
     shape = fits.transition_shape(time - SCHEDULE_STEP, stepped - held)
@@ -484,6 +484,7 @@ def characterise(folder, environment):
                                             vectors[2 * index] - vectors[2 * index + 1])
         errors.append(float(np.sqrt(np.mean((np.interp(time, model_time, model_shape) - shape) ** 2))))
     core["q_sched"] = fits.best_on_grid(SCHEDULE_GRID, errors)
+
     cards = {"core": core, "error_amp": error_amp,
              "divider": {"r_top": (1 - ratio) * divider_total, "r_bot": ratio * divider_total,
                          "c_ff": c_ff},
