@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Fits that turn block simulations into parameters of the Verilog-A model.
 
-Every law here is the one that model/ldo_model.va evaluates, with the same
+Every law here is the one that the Verilog-A model evaluates, with the same
 parameter names, so a fitted set can be written to the model card as it is.
 Each fit raises MeasurementError when its data cannot give a finite result.
 """
