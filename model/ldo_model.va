@@ -28,7 +28,10 @@
 // the cascode poles of the two stages. The feedback resistance between n1
 // and ca falls as the scheduled current i_sched rises, and i_sched follows
 // the pass current with a time constant of q_sched / i_sched, as the
-// schedule's diode node does.
+// schedule's diode node does. The shunt is a device in weak inversion
+// whose source is ca, so its conductance also grows e-fold for every
+// n_sh * Vt that ca falls below its rest level vq. n_sh is the slope factor
+// of the kit's LVT NMOS, not a fitted value.
 //
 // The gate drives keep their currents only inside the rails, so that no
 // operating point can put the gate outside them, and the cascoded sources
@@ -71,6 +74,7 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
     parameter real rsh     = 5e3      from [0:inf);
     parameter real vsh     = 1        from (0:inf);
     parameter real q_sched = 0        from [0:inf);
+    parameter real n_sh    = 1.5      from (0:inf);
 
     // output stage: Mf2 in moderate inversion against the source ib2
     parameter real ib2     = 40e-6    from (0:inf);
@@ -110,7 +114,7 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
         i_sched = 1e-3 * limexp(V(xs));
         I(xs) <+ i_sched / 1e-3 - i_sense / 1e-3;
         I(xs) <+ q_sched / 1e-3 * ddt(V(xs));
-        g_fb    = 1 / rf + 1 / (rsh + vsh / i_sched);
+        g_fb    = 1 / rf + 1 / (rsh + vsh / (i_sched * limexp((vq - V(ca, vss)) / (n_sh * phi))));
         I(n1, ca) <+ g_fb * V(n1, ca);
 
         I(x1) <+ V(x1) - (V(ca, vss) - vq);

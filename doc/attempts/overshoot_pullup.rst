@@ -1,0 +1,14 @@
+Overshoot, attempt 2: a class-AB pull-up from n1
+================================================
+
+Change: a PMOS path whose gate was coupled from n1, biased near cut-off at
+rest and mirrored onto the pass gate, to pull the gate up on a release
+faster than the fixed 40 uA of cascoded sources. Two versions were run, one
+coupled through a capacitor and one through a level shift.
+
+Run: load_step and stability benches at tt, ss 85 C and ff -40 C,
+schematic core.
+
+Result: both versions made the step and the release worse, because the
+coupled device loaded n1 and added a pole in the Cf loop (design notes,
+sections 10 and 17 to 25). Removed.
