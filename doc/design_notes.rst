@@ -388,3 +388,47 @@ violations until its fifth pass, and 40% finishes by the third. The flow's
 clock tree put two buffers on each comparator clock net although each has a
 single sink, which costs about 10% of the cell area and is harmless at
 20 MHz.
+
+30. Gain schedule lag in the model
+----------------------------------
+
+With a gain schedule that followed the load at once, the model undershot
+31.8 mV against 26.2 mV at tt (21.7%, model bench) and missed the early
+spike to 1.510 V, because the transistors' diode node settles slowly (about
+q/I) and keeps the gain high for a while. A lag with time constant
+q_sched/i_sched, with q_sched fitted on a 0.1 to 1 mA gate step of the
+core, brought tt to 1.5%.
+
+31. Input admittance of the current amplifier in the model
+----------------------------------------------------------
+
+Fitting only the current amplifier's gain left Cf's series resonance with
+the amplifier's input wrong, so the model's output-impedance peak at
+0.1 mA was 14.3 dB against 6.1 dB on the transistors and its step rang.
+Fitting gain and input admittance together brought the peak to 4.7 dB.
+
+32. False operating points of the model
+---------------------------------------
+
+A mobility term that fell as veff squared made the model's pass current
+fall at large Vsg, which gave a DC solution with the gate at -4 kV at ss
+-40 C, and channel-length modulation written as (1 + lambda vsd) changed
+sign in reverse, which gave vout at 2.34 V. The pass law is now monotonic
+(positive theta and lambda, lambda on |vsd|), and the gate drives fade at
+the rails. Near vin at ff 85 C the cascoded pull-ups lose headroom, which a
+fitted exponential knee models to 0.96% where a linear conductance gave
+9.6%.
+
+33. Shunt conductance in the model after the damping change
+-----------------------------------------------------------
+
+Once Rd was added to the core, the model's undershoot fell 10 to 15% short
+of the transistors' at tt and ff -40 C (14.8% at ff 1.95 V -40 C, model
+bench). On a large step ca_in falls far below its rest level, and the
+shunt across Rf, whose source is ca_in, conducts more, which lowers the
+current amplifier's gain just when it is needed. The model's shunt
+conductance now grows e-fold for every n_sh Vt of that fall (n_sh = 1.5,
+the LVT NMOS slope factor), and the error is 0.6 to 7.0% at every corner.
+Extending the large-signal drive fit to faster ramps instead moved the
+error at ss 1.70 V -40 C to 18.5%, because past about 20 uA into ca_in the
+transistors' drive reverses, which the model's law cannot follow.
