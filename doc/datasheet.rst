@@ -161,7 +161,227 @@ check, sink_en, done and pass as outputs.
 5. Electrical characteristics
 -----------------------------
 
-@TABLE@
+The figures below come from ``signoff run signoff/ldo.toml`` within the
+clean-clone ``.ci/run`` of commit 1969905, with the core (``ldo_core``)
+extracted from its layout (capacitance only) and every other block simulated
+from its SPICE netlist with estimated wire loads. The column Source says
+what was simulated: extracted (the whole circuit with the extracted core),
+schematic (a block bench of a block that is not drawn), model (the Verilog-A
+model), RTL (Icarus) or routed (the sequencer after the OpenROAD flow). The
+dropout row comes from ``signoff run signoff/ldo_core.toml`` in the same
+run. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
+1.70 V -40 and 85 C, ff 1.95 V -40 and 85 C) unless the row names fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Quantity
+     - Limit
+     - Worst figure
+     - Source
+     - Status
+   * - function_typical, function
+     - Whole circuit starts, regulates and passes the self-test
+     - pass = 1
+     - 1 at every corner
+     - extracted
+     - met
+   * - regulation
+     - Output, 0.1 to 10 mA, 1.70 to 1.95 V
+     - 1.4625 to 1.5375 V
+     - 1.5000 to 1.5008 V
+     - extracted
+     - met
+   * - undershoot
+     - 0.1 to 10 mA in 100 ns
+     - at most 60 mV
+     - 52.6 mV at ff 1.95 V 85 C
+     - extracted
+     - met
+   * - settling
+     - To 15 mV after that step
+     - at most 1.5 us
+     - 0.34 us at ff 1.95 V 85 C
+     - extracted
+     - met
+   * - pm_outer
+     - Outer break, 0.1 and 10 mA
+     - at least 45 deg
+     - 65.6 deg at ff 1.95 V -40 C, 10 mA
+     - extracted
+     - met
+   * - pm_cf
+     - Fast-loop break, 0.1 and 10 mA
+     - at least 45 deg
+     - 59.7 deg at ss 1.70 V -40 C, 0.1 mA
+     - extracted
+     - met
+   * - mismatch
+     - Output sigma, ss 1.70 V -40 C, 30 samples
+     - at most 8.33 mV
+     - 1.36 mV
+     - extracted
+     - met
+   * - psrr_1k
+     - PSRR at 1 kHz, 10 mA
+     - at least 40 dB
+     - 63.1 dB at ss 1.70 V -40 C
+     - extracted
+     - met
+   * - psrr_100k
+     - PSRR at 100 kHz, 10 mA
+     - at least 20 dB
+     - 29.8 dB at ss 1.70 V 85 C
+     - extracted
+     - met
+   * - quiescent
+     - Quiescent current, tt, test mode off
+     - at most 200 uA
+     - 196.9 uA
+     - extracted
+     - met
+   * - noise_100k
+     - Output noise at 100 kHz, 10 mA, tt, .noise (stretch)
+     - at most 300 nV/rtHz
+     - 267.9 nV/rtHz
+     - extracted
+     - met
+   * - startup
+     - Output after 1 us, 1 ms and 100 ms ramps
+     - 1.4625 to 1.5375 V
+     - 1.5001 to 1.5008 V
+     - extracted
+     - met
+   * - model_undershoot
+     - Model against transistors, undershoot
+     - at most 15%
+     - 6.95% at ss 1.70 V -40 C
+     - model
+     - met
+   * - sequencer_bench
+     - Sequencer testbench, failed checks
+     - 0
+     - 0 of 24 cases
+     - RTL
+     - met
+   * - sequencer_reset
+     - Outputs unknown after reset
+     - 0
+     - 0
+     - RTL
+     - met
+   * - sequencer_setup, _hold
+     - Slack at slow and fast corners, 5% derate
+     - 0 ns or more
+     - 27.94 ns setup, 0.20 ns hold
+     - routed
+     - met
+   * - sequencer_route
+     - Routing violations
+     - 0
+     - 0
+     - routed
+     - met
+   * - pm_outer_mid
+     - Outer break, 0.3, 1, 3 mA (project)
+     - at least 45 deg
+     - 76.3 deg at tt, 3 mA
+     - extracted
+     - met
+   * - pm_cf_mid
+     - Fast-loop break, 0.3, 1, 3 mA (project)
+     - at least 45 deg
+     - 47.4 deg at ff 1.95 V -40 C, 1 mA
+     - extracted
+     - met
+   * - overshoot
+     - 10 to 0.1 mA release (project)
+     - at most 60 mV
+     - 76.4 mV at ss 1.70 V 85 C
+     - extracted
+     - unmet
+   * - damping
+     - Closed-loop sensitivity peak, 0.1 to 10 mA (project)
+     - at most 4.127 dB
+     - 7.62 dB at ss 1.70 V -40 C, 3 mA
+     - extracted
+     - unmet
+   * - ripple_mean
+     - Mean output, 1 to 9 mA at 1, 10, 100 MHz (project)
+     - 1.4625 to 1.5375 V
+     - 1.4805 V at ff 1.95 V -40 C, 100 MHz
+     - extracted
+     - met
+   * - model_undershoot_own
+     - Model's own undershoot (project)
+     - at most 60 mV
+     - 50.9 mV at ff 1.95 V 85 C
+     - model
+     - met
+   * - selftest_sink
+     - Sink step on its own branch (project)
+     - 8.415 to 11.385 mA
+     - 8.77 to 11.05 mA
+     - extracted
+     - met
+   * - selftest_sink_rise, _fall
+     - Sink edges, 10 to 90% (project)
+     - 80 to 130 ns
+     - 98.1 to 113.0 ns
+     - extracted
+     - met
+   * - load_hi_threshold
+     - load_hi trip (project)
+     - 0.3 to 4 mA
+     - 0.40 to 1.04 mA
+     - extracted
+     - met
+   * - output_capacitance
+     - Capacitance on vout, tt (project)
+     - 95 to 115 pF
+     - 101.9 pF
+     - extracted
+     - met
+   * - sink_block_*
+     - Sink alone: step, edges, idle (project)
+     - 8.415 to 11.385 mA, 80 to 130 ns, 100 nA
+     - 8.69 to 10.96 mA, 94.3 to 112.3 ns, 1.95 nA
+     - schematic
+     - met
+   * - comparator_trip_lo, _hi
+     - Trips referred to vout (project)
+     - 4/3 and 5/3 V within 10 mV
+     - 1.3312 to 1.3316 V, 1.6648 to 1.6658 V
+     - schematic
+     - met
+   * - sequencer_glitch_*, sequencer_cosim
+     - Sequencer in d_cosim (project)
+     - good part passes, 40 ns dip fails
+     - as required
+     - RTL in ngspice
+     - met
+   * - bias_spread
+     - ib_ea after ramps and a dead start (project)
+     - 7 to 13 uA
+     - 8.39 to 11.56 uA
+     - schematic
+     - met
+   * - dropout
+     - Core alone, 10 mA, gate 0.30 V, ss -40 and 85 C
+     - at most 162.5 mV
+     - 104.5 mV at ss 1.70 V -40 C
+     - extracted
+     - met
+
+The crossings (``make crossings``, outside CI, record in
+``build/crossings.txt``) ran each block's shortest bench at ss 1.70 V -40 C,
+ff 1.70 V 85 C, ss 1.70 V -40 C with low passives and ff 1.95 V 85 C with high
+passives. Function, regulation, undershoot (52.4 mV worst), settling and the
+bias spread held there. The sink step was 8.28 mA at ff with high passives
+and 11.50 mA at ss with low passives (outside 15%), the overshoot 78.2 mV at
+ff 1.70 V 85 C, and the output capacitance 90.5 pF with low capacitors (the
+MIM spread). These are listed in ``signoff/pending``.
 
 6. Typical curves
 -----------------
@@ -272,13 +492,63 @@ degrees and its gain margin.
 The damping bench adds a check that needs no break: the closed loop's
 sensitivity, read from the output impedance, whose peak should stay under
 4.127 dB, the value of a loop with exactly 45 degrees of margin. The peak
-is 7.6 dB at worst (about 30 degrees by the same relation) between 40 and
-110 MHz, where the current amplifier's own poles lie. It is listed as unmet.
+is 7.6 dB at worst, between 40 and 110 MHz, where the current amplifier's
+own poles lie. It is listed as unmet.
 
 9. Behavioural model
 --------------------
 
-@MODEL@
+The model (``model/ldo_model.va``, compiled by OpenVAF) describes the
+regulator in four modules: the core (pass device in an EKV law fitted to DC
+sweeps, gate capacitance, the current amplifier as a shunt-feedback stage
+with its load-dependent feedback resistance, its poles and its output
+limits, and Cf), the error amplifier with its DC servo, the divider with
+its feed-forward capacitor, and the output capacitor. It is continuous in
+time throughout.
+
+The model bench (``model/model_bench.py``, a command of
+``signoff/ldo.toml``) characterises the model at each corner from runs of
+the blocks at that corner, with the extracted core: DC sweeps of the pass
+device, the divider and the error amplifier, AC runs of the current
+amplifier's gain and input admittance at five loads, the gate and the
+output, a transient of ramps into Cf and steps into the error amplifier,
+and a gate step that fits the gain schedule's lag. It then steps the load
+from 0.1 to 10 mA with 100 ns edges on the model and on the whole circuit,
+and compares the two undershoots. It keeps nothing between runs.
+
+The undershoots of that run are given below (limit 15%, target 5%). The
+model is within 7% at every corner and within 5% at two of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Error (%)
+   * - tt 1.80 V 27 C
+     - 33.5
+     - 35.8
+     - 6.4
+   * - ss 1.70 V -40 C
+     - 30.8
+     - 33.1
+     - 7.0
+   * - ss 1.70 V 85 C
+     - 42.8
+     - 43.1
+     - 0.6
+   * - ff 1.95 V -40 C
+     - 27.0
+     - 28.9
+     - 6.4
+   * - ff 1.95 V 85 C
+     - 50.9
+     - 52.6
+     - 3.1
+
+The planted fault rf_low_model (Rf typed ten times low) is characterised
+into the model, whose own undershoot then exceeds 60 mV.
 
 10. Layout of the core
 ----------------------

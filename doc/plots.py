@@ -75,7 +75,7 @@ def stability(spec, out):
 
 
 def selftest(spec, out):
-    time, (vout, _, sink_en, passed, done) = read_columns(spec / "system" / CORNER / "system.txt", 5)
+    time, (vout, _, sink_en, passed, done, _, _, _) = read_columns(spec / "system" / CORNER / "system.txt", 8)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
     top.plot(time * 1e6, vout, color="tab:blue")
     for level in (4 / 3, 5 / 3):

@@ -32,7 +32,48 @@ output, and a SystemVerilog sequencer returns one pass/fail bit.
 
 ## Results
 
-@RESULTS@
+The table below gives the worst figure over the five corners (tt 1.80 V
+27 C, ss 1.70 V -40 and 85 C, ff 1.95 V -40 and 85 C) from
+`signoff run signoff/ldo.toml` in the clean-clone `.ci/run` of commit
+1969905, with the core (`ldo_core`) extracted from its layout and every
+other block simulated from its SPICE netlist, unless the row says model,
+Icarus or the routed sequencer. The datasheet lists every row, the block
+benches included. Rows marked unmet are listed in `signoff/pending` with
+three recorded attempts each (`doc/attempts/`).
+
+| Row | Quantity | Limit | Worst figure | Status |
+|---|---|---|---|---|
+| `function_typical`, `function` | Whole circuit starts and passes the self-test | pass = 1 | 1 at every corner | met |
+| `regulation` | Output, 0.1 to 10 mA, 1.70 to 1.95 V | 1.4625 to 1.5375 V | 1.5000 to 1.5008 V | met |
+| `undershoot` | 0.1 to 10 mA in 100 ns | at most 60 mV | 52.6 mV at ff 85 C | met |
+| `settling` | to 15 mV after that step | at most 1.5 us | 0.34 us at ff 85 C | met |
+| `pm_outer` | Outer break, 0.1 and 10 mA | at least 45 deg | 65.6 deg | met |
+| `pm_cf` | Fast-loop break, 0.1 and 10 mA | at least 45 deg | 59.7 deg | met |
+| `mismatch` | Output sigma, ss -40 C, 1.70 V, 30 samples | at most 8.33 mV | 1.36 mV | met |
+| `psrr_1k` | PSRR at 1 kHz, 10 mA | at least 40 dB | 63.1 dB | met |
+| `psrr_100k` | PSRR at 100 kHz, 10 mA | at least 20 dB | 29.8 dB | met |
+| `quiescent` | tt, test mode off | at most 200 uA | 196.9 uA | met |
+| `noise_100k` | 100 kHz, 10 mA, tt (stretch) | at most 300 nV/rtHz | 267.9 nV/rtHz | met |
+| `startup` | after 1 us, 1 ms and 100 ms ramps | 1.4625 to 1.5375 V | 1.5001 to 1.5008 V | met |
+| `model_undershoot` | Verilog-A model against transistors | at most 15% | 6.95% (model) | met |
+| `sequencer_bench`, `sequencer_reset` | Sequencer testbench, unknown outputs after reset | 0, 0 | 0, 0 (24 cases, Icarus) | met |
+| `sequencer_setup`, `_hold`, `_route` | Routed sequencer, slow and fast, 5% derate | 0 ns or more, 0 violations | 27.94 ns, 0.20 ns, 0 | met |
+| `pm_outer_mid` | Outer break, 0.3, 1, 3 mA (project) | at least 45 deg | 76.3 deg | met |
+| `pm_cf_mid` | Fast-loop break, 0.3, 1, 3 mA (project) | at least 45 deg | 47.4 deg at ff -40 C, 1 mA | met |
+| `overshoot` | 10 to 0.1 mA release (project) | at most 60 mV | 76.4 mV at ss 85 C | unmet |
+| `damping` | Closed-loop sensitivity peak, 0.1 to 10 mA (project) | at most 4.127 dB | 7.62 dB at ss -40 C, 3 mA | unmet |
+| `ripple_mean` | Mean output, 1 to 9 mA at 1, 10, 100 MHz (project) | 1.4625 to 1.5375 V | 1.4805 V | met |
+| `model_undershoot_own` | Model's own undershoot (project) | at most 60 mV | 50.9 mV (model) | met |
+| `selftest_sink` | Sink step on its own branch (project) | 8.415 to 11.385 mA | 8.77 to 11.05 mA | met |
+| `selftest_sink_rise`, `_fall` | 10 to 90% edges (project) | 80 to 130 ns | 98.1 to 113.0 ns | met |
+| `load_hi_threshold` | load_hi threshold (project) | 0.3 to 4 mA | 0.40 to 1.04 mA | met |
+| `bias_spread` | ib_ea (project, bias_gen schematic) | 7 to 13 uA | 8.39 to 11.56 uA | met |
+| `dropout` (core alone) | 10 mA, gate at 0.30 V, ss -40 and 85 C | at most 162.5 mV | 104.5 mV | met |
+
+The drawn core passes DRC and LVS in `signoff run signoff/ldo_core.toml`,
+and the six planted faults (start-up device on the wrong node, weak Cf, Rf
+ten times low on the transistors and on the model, a missing via in the
+core, the sequencer's fail flag cleared on every clock) are caught.
 
 ## Commands
 
@@ -44,19 +85,22 @@ the SKY130 kit under `$PDK_ROOT`):
 | Main job: the whole circuit from power-up through one self-test at tt | `make typical` |
 | Tests: measurement tests, then `signoff run` on every configuration | `make test` |
 
-`.ci/run` installs numpy, pytest and matplotlib into `build/venv`, puts it
-first on PATH and calls `make test`. On a fresh machine, run `bash .ci/run`
+`.ci/run` checks the machine's tools (signoff, ngspice, Icarus, Magic,
+OpenVAF, OpenROAD, Yosys, KLayout and the OpenROAD flow under `$FLOW_HOME`),
+installs numpy, pytest and matplotlib into `build/venv`, puts it first on
+PATH and calls `make test`. On a fresh machine, run `bash .ci/run`
 once (or install those three packages) before `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine
 (`signoff help`). A run is signed off only when its last line is
 `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`. The design is open: see `signoff/pending` for every
-unmet row with its best figure and every part not built yet.
+`signoff/pending`. The design is open: `signoff/pending` lists the two
+unmet project rows with their best figures, and the crossings and other
+findings that stay open.
 
-The whole of `.ci/run` took 6 min 55 s on 8 cores (clean clone, empty HOME),
-and `signoff run signoff/ldo.toml` with its three planted circuit faults took
-6.5 min on 8 cores.
+The whole of `.ci/run` took 9 min 49 s on 8 cores (clean clone, empty
+HOME), of which `signoff run signoff/ldo.toml` spent 5 min on its rows and
+4.3 min on its five planted faults.
 
 Other targets are listed below.
 
