@@ -574,7 +574,9 @@ simulates the extracted core. The core is drawn below (``make layout-plot``).
 - The regulator needs 0.1 mA of load or more. The sink's base load provides
   it in test mode.
 - The reference starts from any vin ramp between 1 us and 100 ms; vref must
-  be at 1.20 V before vout is used.
+  be at 1.20 V before vout is used. On a 1 us ramp vout follows vin to
+  about 1.8 V and settles to 1.50 V within about 3 us (system bench, tt), so
+  the load must tolerate vin during start-up.
 - After rst_n is released the tester must wait a few clock cycles before
   start rises, because a start within two cycles of reset release is not
   seen as a rising edge.
