@@ -355,6 +355,11 @@ error amplifier's pair to halve gm_ea lowered the sensitivity peak by a
 further 1.7 dB but raised the overshoot at ss 1.70 V 85 C to 86 mV, and
 was not kept.
 
+The 50 uA load step that oscillated at ff 1.95 V -40 C and 1 mA before
+this change now settles: at 0.3, 1 and 3 mA, ff 1.95 V -40 C and ss 1.70 V
+-40 C, under 10 uV of ringing is left 2 us after the step (a one-off deck
+run through signoff sim on the extracted core, not kept as a bench).
+
 27. Servo range under a periodic load
 -------------------------------------
 
@@ -432,3 +437,18 @@ the LVT NMOS slope factor), and the error is 0.6 to 7.0% at every corner.
 Extending the large-signal drive fit to faster ramps instead moved the
 error at ss 1.70 V -40 C to 18.5%, because past about 20 uA into ca_in the
 transistors' drive reverses, which the model's law cannot follow.
+
+34. Feed-forward capacitor and the sensitivity peak
+---------------------------------------------------
+
+The divider's 1 pF feed-forward capacitor keeps the outer loop's gain up at
+the fast loop's frequencies. Without it the sensitivity peak fell from 7.6
+to 4.9 dB at ss 1.70 V -40 C, but pm_outer at ff 1.95 V -40 C and 10 mA
+fell to 34.4 degrees, because the divider's pole against the error
+amplifier's input returns near 10 MHz. With the input pair cut from
+40/1 um to 10/0.5 um to move that pole up, pm_outer held 49.9 degrees and
+the peak was 5.9 dB at worst, but the undershoot rose to 69.3 mV at ff
+1.95 V 85 C and the overshoot to 89.1 mV, because the error amplifier no
+longer sees the step through the capacitor (damping, stability and
+load_step benches, extracted core). With 0.5 pF the peak was 7.1 dB. The
+1 pF capacitor and the large pair are kept.
