@@ -452,3 +452,17 @@ the peak was 5.9 dB at worst, but the undershoot rose to 69.3 mV at ff
 longer sees the step through the capacitor (damping, stability and
 load_step benches, extracted core). With 0.5 pF the peak was 7.1 dB. The
 1 pF capacitor and the large pair are kept.
+
+35. Release from 10 mA
+----------------------
+
+On the release the gain schedule still holds Rf near 5 kohm, because the
+sense current falls only as the gate rises, so the fast loop barely moves
+n1 (under 10 mV at ss 1.70 V 85 C) and the gate is pulled up by the error
+amplifier's 20 uA alone across a 0.55 V swing. That sets the 71 to 76 mV
+overshoot at the hot corners. Doubling Rsh kept more fast-loop gain at
+10 mA and cut the overshoot to 71.3 mV, but pm_cf at 10 mA fell to 36.4
+degrees and the sensitivity peak rose to 11.4 dB, so it was not kept. A
+faster release needs more pull-up current on the gate for large errors,
+which the quiescent budget (196.9 of 200 uA at tt) does not leave as a
+standing current.

@@ -11,3 +11,10 @@ Result: the servo changes moved the overshoot by under 1 mV. With Rd the
 overshoot is 76.4 mV at ss 1.70 V 85 C and 73.5 mV at ff 1.95 V 85 C,
 2 to 5 mV more than before, because the damped n1 swings less on the
 release. Unmet; the window's high trip at 1.667 V still leaves 90 mV.
+
+A probe of the release at ss 1.70 V 85 C (extracted core) shows why: at
+10 mA the gain schedule holds Rf near 5 kohm, so n1 moves by under 10 mV
+and the gate is pulled up by the error amplifier alone, about 20 uA, across
+a 0.55 V swing. Doubling Rsh to keep more fast-loop gain at 10 mA cut the
+overshoot to 71.3 mV but dropped pm_cf at 10 mA to 36.4 degrees and raised
+the sensitivity peak to 11.4 dB (load_step, stability and damping benches).
