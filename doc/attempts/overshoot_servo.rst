@@ -18,3 +18,7 @@ and the gate is pulled up by the error amplifier alone, about 20 uA, across
 a 0.55 V swing. Doubling Rsh to keep more fast-loop gain at 10 mA cut the
 overshoot to 71.3 mV but dropped pm_cf at 10 mA to 36.4 degrees and raised
 the sensitivity peak to 11.4 dB (load_step, stability and damping benches).
+A tail current for the error amplifier boosted through 0.13 pF from vfb
+(200 um of poly to ib_ea) moved the overshoot by 1 mV and raised the
+undershoot to 60.1 mV at ff 1.95 V 85 C, because the folding sources,
+not the tail, limit the output current; it was not kept.
