@@ -39,14 +39,12 @@ unset wr_singlescale
 unset wr_vecnames
 save v(bx_outer) v(by_outer) i(vinj_outer) i(vprb_outer) v(vout) v(by_cf) i(vinj_cf) i(vprb_cf)
 
-* The servo and the error amplifier put two poles below 10 Hz, so the
-* outer sweep starts low enough to see the loop's sign at DC.
 alter vinj_outer acmag=1
-ac dec 40 10m 10g
+ac dec 40 10 10g
 set tian_first = $curplot
 alter vinj_outer acmag=0
 alter iinj_outer acmag=1
-ac dec 40 10m 10g
+ac dec 40 10 10g
 wrdata tian_outer.txt {$tian_first}.v(bx_outer) {$tian_first}.v(by_outer) {$tian_first}.i(vinj_outer) {$tian_first}.i(vprb_outer) v(bx_outer) v(by_outer) i(vinj_outer) i(vprb_outer)
 alter iinj_outer acmag=0
 

@@ -78,7 +78,7 @@ XSP2   s_out  s_dio  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16
 XCS    s_out  vin    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * eight load units into the gate (10 uA) against two 5 uA sinks. The sinks
 * set how far the servo can pull the gate down, and a 1 to 9 mA load at
-* 100 MHz needs about 8 uA of it at -40 C (ripple bench).
+* 100 MHz needs more than one sink's 5 uA at -40 C (ripple bench).
 XSOa   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOb   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOc   gate   s_out  vin    vin sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -62,19 +62,7 @@ module ldo_selftest_tb;
     logic done;
     logic pass;
 
-    ldo_selftest dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .cmp_lo  (cmp_lo),
-        .cmp_hi  (cmp_hi),
-        .load_hi (load_hi),
-        .test_en (test_en),
-        .check   (check),
-        .sink_en (sink_en),
-        .done    (done),
-        .pass    (pass)
-    );
+    ldo_selftest dut (.*);
 
     // clock held for 100 ns, so that the first reset is seen without one
     initial begin
