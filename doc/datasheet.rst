@@ -162,7 +162,7 @@ check, sink_en, done and pass as outputs.
 -----------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` within the
-clean-clone ``.ci/run`` of commit 1969905, with the core (``ldo_core``)
+clean-clone ``.ci/run`` of commit b4d1bbc, with the core (``ldo_core``)
 extracted from its layout (capacitance only) and every other block simulated
 from its SPICE netlist with estimated wire loads. The column Source says
 what was simulated: extracted (the whole circuit with the extracted core),

@@ -35,7 +35,7 @@ output, and a SystemVerilog sequencer returns one pass/fail bit.
 The table below gives the worst figure over the five corners (tt 1.80 V
 27 C, ss 1.70 V -40 and 85 C, ff 1.95 V -40 and 85 C) from
 `signoff run signoff/ldo.toml` in the clean-clone `.ci/run` of commit
-1969905, with the core (`ldo_core`) extracted from its layout and every
+b4d1bbc, with the core (`ldo_core`) extracted from its layout and every
 other block simulated from its SPICE netlist, unless the row says model,
 Icarus or the routed sequencer. The datasheet lists every row, the block
 benches included. Rows marked unmet are listed in `signoff/pending` with
@@ -98,9 +98,9 @@ The project needs the sign-off command `signoff`, installed on the machine
 unmet project rows with their best figures, and the crossings and other
 findings that stay open.
 
-The whole of `.ci/run` took 9 min 49 s on 8 cores (clean clone, empty
-HOME), of which `signoff run signoff/ldo.toml` spent 5 min on its rows and
-4.3 min on its five planted faults.
+The whole of `.ci/run` took 11 min 1 s on 8 cores (clean clone, empty
+HOME, commit b4d1bbc), of which `signoff run signoff/ldo.toml` spent 5 min
+on its rows and 4.4 min on its five planted faults.
 
 Other targets are listed below.
 
