@@ -80,14 +80,14 @@ $(MODEL_OSDI): model/ldo_model.va
 # Main run: the whole circuit through one self-test at the typical corner
 # ----------------------------------------------------------------------------
 
-typical: rtl layout
+typical: rtl layout model
 	$(SIGNOFF) sim signoff/ldo.toml system --corner tt_1v80_27
 
 # Ten seeded mismatch samples of the whole circuit at ss -40 C, too long for
 # CI; its result is recorded in the datasheet.
 SEEDED_RECORD := $(BUILD)/seeded.txt
 
-seeded: rtl layout
+seeded: rtl layout model
 	@mkdir -p $(BUILD)
 	@$(SIGNOFF) sim signoff/ldo.toml system --corner ss_1v70_m40 --samples 10 -j 2 \
 	  --out $(BUILD)/seeded > $(SEEDED_RECORD) 2>&1; \
@@ -113,7 +113,7 @@ space := $(empty) $(empty)
 
 # One call runs every bench at every corner, two at a time, and judges them
 # all before it returns, so a miss does not stop the record.
-crossings: rtl layout
+crossings: rtl layout model
 	@mkdir -p $(BUILD)
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 \
 	  --corner $(subst $(space),$(comma),$(strip $(CROSSINGS_CORNERS))) \

@@ -88,8 +88,10 @@ the SKY130 kit under `$PDK_ROOT`):
 `.ci/run` checks the machine's tools (signoff, ngspice, Icarus, Magic,
 OpenVAF, OpenROAD, Yosys, KLayout and the OpenROAD flow under `$FLOW_HOME`),
 installs numpy, pytest and matplotlib into `build/venv`, puts it first on
-PATH and calls `make test`. On a fresh machine, run `bash .ci/run`
-once (or install those three packages) before `make test`.
+PATH, and runs `make typical` and then `make test`. The main job fails CI
+when any of its rows is missed at tt, because `signoff sim` then exits
+non-zero. On a fresh machine, run `bash .ci/run` once (or install those
+three packages) before `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine
 (`signoff help`). A run is signed off only when its last line is
