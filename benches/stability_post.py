@@ -35,6 +35,8 @@ def main():
             print(f"note: {name} loop has no crossover, |T| peaks at {-result.gain_margin_db:.2f} dB "
                   f"at {result.gain_margin_hz:.4g} Hz")
             print(f"gm_{name}_db = {result.gain_margin_db:.4g}")
+            if name == "cf":
+                print("cf_crossover_mhz = 0")
             continue
         if not (math.isfinite(result.phase_margin_deg) and math.isfinite(result.unity_gain_hz)):
             print(f"stability_post: {name} loop: a margin is not finite", file=sys.stderr)
@@ -43,6 +45,8 @@ def main():
 
         print(f"pm_{name}_deg = {result.phase_margin_deg:.4g}")
         print(f"ugf_{name}_hz = {result.unity_gain_hz:.4g}")
+        if name == "cf":
+            print(f"cf_crossover_mhz = {result.unity_gain_hz / 1e6:.4g}")
         if result.gain_margin_db is None:
             print(f"gm_{name}_db: the phase does not reach -180 deg with |T| below 1 in the sweep")
         else:

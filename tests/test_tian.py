@@ -287,6 +287,51 @@ def test_post_fails_when_a_break_is_missing(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Fast-loop crossover
+# ----------------------------------------------------------------------------
+
+def write_breaks(folder, cf_g0):
+    (first, second), _ = norton_loop(SWEEP)
+    write_break(folder / "tian_outer.txt", SWEEP, first, second)
+    (first, second), expected = norton_loop(SWEEP, g0=cf_g0)
+    write_break(folder / "tian_cf.txt", SWEEP, first, second)
+    return expected
+
+
+def test_post_prints_cf_crossover(tmp_path):
+    write_breaks(tmp_path, cf_g0=10e-3)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = printed(done.stdout)
+    exact = lambda f: norton_loop(np.array([f]), g0=10e-3)[1][0]
+    crossover = unity_crossing(exact, 1e3, 1e9)
+    assert figures["cf_crossover_mhz"] == pytest.approx(crossover / 1e6, rel=0.005)
+    assert figures["cf_crossover_mhz"] * 1e6 == pytest.approx(figures["ugf_cf_hz"], rel=1e-3)
+
+
+def test_post_prints_zero_crossover_for_a_loop_below_unity(tmp_path):
+    expected = write_breaks(tmp_path, cf_g0=0.1e-3)
+    assert np.max(np.abs(expected)) < 1
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = printed(done.stdout)
+    assert figures["cf_crossover_mhz"] == 0
+    assert figures["pm_cf_deg"] == 180
+    assert "ugf_cf_hz" not in figures
+    assert "cf loop has no crossover" in done.stdout
+
+
+def test_post_prints_no_crossover_from_a_garbled_break(tmp_path):
+    write_breaks(tmp_path, cf_g0=10e-3)
+    path = tmp_path / "tian_cf.txt"
+    path.write_text(path.read_text().replace("e", "q", 1))
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "cf_crossover_mhz" not in printed(done.stdout)
+    assert "pm_outer_deg" in printed(done.stdout)
+
+
+# ----------------------------------------------------------------------------
 # ngspice loop
 # ----------------------------------------------------------------------------
 
