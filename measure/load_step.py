@@ -28,6 +28,7 @@ FINAL_FRACTION = 0.10
 SETTLE_BAND = 15e-3
 MIN_PLATEAU = 2e-6
 MIN_SWING = 1e-6
+SLOPE_SPAN = 1e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,6 +45,8 @@ class StepResult:
     settle_us: float
     overshoot_mv: float
     settle_release_us: float
+    vout_min_v: float
+    fall_v_per_us: float
     edges: Edges
 
 
@@ -79,6 +82,20 @@ def window_mean(time, values, start, stop):
         raise MeasurementError("averaging window has no length")
     t, v = window(time, values, start, stop)
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def steepest_fall(time, values, start, stop, span=SLOPE_SPAN):
+    """Steepest fall of values inside [start, stop], each slope taken over span.
+
+    The slope is read between points span apart on a grid of span / 4, so
+    that the short steps ngspice takes after a breakpoint do not turn its
+    rounding into a slope. A rise gives a negative result.
+    """
+    if not stop - start > span:
+        raise MeasurementError("the window for the slope is shorter than its span")
+    grid = np.arange(start, stop - span, span / 4)
+    falls = np.interp(grid, time, values) - np.interp(grid + span, time, values)
+    return float(np.max(falls) / span)
 
 
 def settle_time(time, values, start, stop, final, final_start, band=SETTLE_BAND):
@@ -149,10 +166,12 @@ def measure(time, vout, current):
 
     undershoot_mv is the mean output over the 200 ns before the rising edge
     less the lowest output between the start of the rising and of the falling
-    edge. settle_us is the time from the start of the rising edge until the
-    output stays within 15 mV of its final value, the mean over the last 10%
-    of the high plateau (from the end of the rising edge to the start of the
-    falling one). overshoot_mv and settle_release_us are the same for the
+    edge, and vout_min_v is that lowest output. fall_v_per_us is the steepest
+    fall of the output over the same window (see steepest_fall). settle_us
+    is the time from the start of the rising edge until the output stays
+    within 15 mV of its final value, the mean over the last 10% of the high
+    plateau (from the end of the rising edge to the start of the falling
+    one). overshoot_mv and settle_release_us are the same for the
     falling edge, with the low plateau running to the end of the record.
     A settling time is math.inf when the output has not settled before the
     final-value window (see settle_time).
@@ -186,7 +205,9 @@ def measure(time, vout, current):
     # rising edge
     before = window_mean(time, vout, edges.rise_start - BASELINE_WINDOW, edges.rise_start)
     _, plateau = window(time, vout, edges.rise_start, edges.fall_start)
-    undershoot = before - float(np.min(plateau))
+    lowest = float(np.min(plateau))
+    undershoot = before - lowest
+    fall = steepest_fall(time, vout, edges.rise_start, edges.fall_start)
     final_start = edges.fall_start - FINAL_FRACTION * (edges.fall_start - edges.rise_end)
     final = window_mean(time, vout, final_start, edges.fall_start)
     settle = settle_time(time, vout, edges.rise_start, edges.fall_start, final, final_start)
@@ -204,6 +225,8 @@ def measure(time, vout, current):
         settle_us=settle * 1e6,
         overshoot_mv=overshoot * 1e3,
         settle_release_us=settle_release * 1e6,
+        vout_min_v=lowest,
+        fall_v_per_us=fall * 1e-6,
         edges=edges,
     )
 

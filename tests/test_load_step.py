@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError
-from measure.load_step import measure, measure_file, window_mean
+from measure.load_step import measure, measure_file, steepest_fall, window_mean
 
 POST = ROOT / "benches" / "load_step_post.py"
 LOW, HIGH, EDGE = 1e-4, 1e-2, 100e-9
@@ -100,6 +100,35 @@ def test_edges_come_from_the_current():
     assert result.edges.fall_start == pytest.approx(6.5e-6 + 2e-9, abs=1e-12)
     assert result.edges.fall_end == pytest.approx(6.5e-6 + 98e-9, abs=1e-12)
     assert result.settle_us == pytest.approx(0.602, abs=0.005)
+
+
+def test_lowest_output_and_steepest_fall():
+    time, vout, current, _ = step_record()
+    result = measure(time, vout, current)
+    assert result.vout_min_v == pytest.approx(extremum(**STEP), abs=5e-5)
+    assert result.vout_min_v == pytest.approx(STEP["before"] - result.undershoot_mv / 1e3, abs=1e-9)
+
+    # The kick falls fastest at its start, so the steepest fall is the
+    # secant of the first 2 ns sample after the edge begins.
+    start = 2e-6 + 2e-9
+    secant = (float(response(0, **STEP)) - float(response(2e-9, **STEP))) / 2e-9
+    assert result.fall_v_per_us == pytest.approx(secant * 1e-6, rel=1e-6)
+    assert result.edges.rise_start == pytest.approx(start, abs=1e-15)
+
+
+def test_steepest_fall_of_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    values = np.interp(time, [0, 300e-9, 400e-9, 1e-6], [1.5, 1.5, 1.4, 1.4])
+    assert steepest_fall(time, values, 0, 1e-6) == pytest.approx(1e6, rel=1e-9)
+    assert steepest_fall(time, 3.0 - values, 0, 1e-6) == pytest.approx(0, abs=1e-6)
+
+
+def test_steepest_fall_ignores_rounding_on_short_steps():
+    time = np.concatenate([np.linspace(0, 500e-9, 501), [500.005e-9], np.linspace(501e-9, 1e-6, 500)])
+    values = 1.5 - 0.1e6 * time
+    values[501] -= 1e-6
+    assert np.max(-np.diff(values) / np.diff(time)) > 2e5
+    assert steepest_fall(time, values, 0, 1e-6) == pytest.approx(0.1e6, rel=0.01)
 
 
 def test_window_mean_weights_by_time():
@@ -224,12 +253,12 @@ def test_missing_file_raises(tmp_path):
         measure_file(tmp_path / "load_step.txt")
 
 
-def run_post(folder):
+def run_post(folder, *arguments):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(POST), *arguments], capture_output=True, text=True,
                           env=environment, cwd=ROOT)
 
 
@@ -248,8 +277,37 @@ def test_post_prints_figures(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = figures(done.stdout)
-    assert set(printed) == {"undershoot_mv", "settle_us", "overshoot_mv", "settle_release_us"}
+    assert set(printed) == {"undershoot_mv", "settle_us", "overshoot_mv", "settle_release_us",
+                            "vout_fall_v_per_us"}
     assert printed["undershoot_mv"] == pytest.approx(measure(time, vout, current).undershoot_mv, rel=1e-5)
+
+
+def test_post_prints_fast_step_figures(tmp_path):
+    time, vout, current, _ = step_record()
+    write_wrdata(tmp_path / "load_step_fast.txt", time, vout, current)
+    done = run_post(tmp_path, "load_step_fast")
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    assert set(printed) == {"vout_min_v", "dip_mv"}
+    result = measure(time, vout, current)
+    assert printed["vout_min_v"] == pytest.approx(result.vout_min_v, rel=1e-5)
+    assert printed["dip_mv"] == pytest.approx(result.undershoot_mv, rel=1e-5)
+
+
+def test_post_fast_step_reads_its_own_record(tmp_path):
+    time, vout, current, _ = step_record()
+    write_wrdata(tmp_path / "load_step.txt", time, vout, current)
+    done = run_post(tmp_path, "load_step_fast")
+    assert done.returncode != 0 and figures(done.stdout) == {}
+    assert "load_step_fast.txt" in done.stderr
+
+
+@pytest.mark.parametrize("arguments", [("load_step_slow",), ("load_step", "load_step_fast")])
+def test_post_fails_for_unknown_bench(tmp_path, arguments):
+    time, vout, current, _ = step_record()
+    write_wrdata(tmp_path / "load_step.txt", time, vout, current)
+    done = run_post(tmp_path, *arguments)
+    assert done.returncode != 0 and figures(done.stdout) == {}
 
 
 @pytest.mark.parametrize("content", [None, "1.0 2.0 3.0\n", "x\n"])
@@ -329,3 +387,7 @@ def test_ngspice_record_gives_analytic_figures(tmp_path):
     outside = time[tail][np.abs(vout[tail] - final) > 0.015]
     assert result.overshoot_mv == pytest.approx((vout[tail].max() - before) * 1e3, abs=0.05)
     assert result.settle_release_us == pytest.approx((outside[-1] - fall_start) * 1e6, abs=0.003)
+
+    # steepest fall at the end of the rising ramp
+    rate = 5.0 * (HIGH - LOW) / EDGE * (1 - math.exp(-EDGE / 0.5e-6))
+    assert result.fall_v_per_us == pytest.approx(rate * 1e-6, rel=0.01)
