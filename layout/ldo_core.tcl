@@ -2,25 +2,31 @@
 # ldo_core.tcl          Magic layout of the LDO150 core
 # ----------------------------------------------------------------------------
 
+proc fail {message} {
+    puts stderr "ldo_core.tcl: $message"
+    exit 1
+}
+
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-# Rf, Rsh, Rd and Cf are read from the schematic, because LVS does not compare a
-# resistor's length and the two copies could drift apart unseen.
+# Resistor and capacitor sizes are read from the schematic, because LVS does
+# not compare a resistor's length and the two copies could drift apart unseen.
 
 set schematic_file [open circuit/ldo_core.spice]
 set schematic [read $schematic_file]
 close $schematic_file
-foreach {name pattern} {
-    rf_length  {^XRF\s.*\sl=([0-9.]+)}
-    rsh_length {^XRSH\s.*\sl=([0-9.]+)}
-    rd_length  {^XRD\s.*\sl=([0-9.]+)}
-    cf_side    {^XCF\s.*\sw=([0-9.]+)}
-} {
-    if {![regexp -line $pattern $schematic -> $name]} {
-        puts stderr "ldo_core.tcl: no size for $name in circuit/ldo_core.spice"
-        exit 1
+
+proc schematic_size {device key} {
+    global schematic
+    if {![regexp -line "^$device\\s.*\\s$key=(\[0-9.\]+)" $schematic -> value]} {
+        fail "no $key for $device in circuit/ldo_core.spice"
     }
+    return $value
+}
+
+foreach device {XRF XRSH XRD XRRB XRDB XRSU XRSD XCF XCRB XCDB} {
+    set size($device) [list [schematic_size $device w] [schematic_size $device l]]
 }
 
 set mf1_units      6
@@ -94,12 +100,15 @@ proc mos_cell {model w l} {
     return $cell_cache($key)
 }
 
-proc res_cell {length} {
+# A resistor is drawn as equal bars side by side in one guard ring, which
+# the script joins in series; netgen adds the lengths of series pieces.
+proc res_cell {width length pieces} {
     global cell_cache
-    set key "res/$length"
+    set key "res/$width/$length/$pieces"
     if {![info exists cell_cache($key)]} {
         set cell_cache($key) [magic::gencell_makecell \
-            sky130::sky130_fd_pr__res_high_po_0p35 w 0.5 wmax 0.5 l $length]
+            sky130::sky130_fd_pr__res_high_po_0p35 w $width wmax $width \
+            l $length nx $pieces]
     }
     return $cell_cache($key)
 }
@@ -114,6 +123,16 @@ proc mos_geometry {model w l} {
         ring_y [expr {$w / 2.0 + ($pmos ? 0.915 : 0.87)}] \
         gate_y [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}] \
         gate_x [expr {max(0.145, $l / 2.0 - 0.02)}] pmos $pmos
+}
+
+# The generator snaps a bar's length to 0.01 um, so a resistor whose length
+# does not split evenly into its bars stops the build.
+proc res_piece {name length pieces} {
+    set piece [expr {$length / double($pieces)}]
+    if {abs($piece * 100.0 - round($piece * 100.0)) > 1e-6} {
+        fail "$name: $length um does not split into $pieces bars on a 0.01 um grid"
+    }
+    return $piece
 }
 
 # ----------------------------------------------------------------------------
@@ -132,7 +151,7 @@ proc trunk_point {net x y kind} {
 
 # The current amplifier's own nodes never reach the trunk band: their tracks
 # span only their terminals and meet on a short metal4 spine.
-set local_nets {n1 ca_in d1 d2 rf_mid shunt}
+set local_nets {n1 ca_in d1 d2 shunt}
 set local_tracks {}
 
 # Track order in every channel. The gate and the amplifier's input are kept
@@ -149,22 +168,23 @@ proc order_tracks {nets} {
         [lsort -unique $nets]
 }
 
-# unit: {name model w l drain gate source} or {name res length end1 end2}
+# unit: {name model w l drain gate source}
+#    or {name res w length pieces end1 end2 side}, ends on the left or right
 proc draw_row {units x0 ytop gap} {
     global row_right
 
     # row height and unit positions
     set ring_top 0.0
-    set ring_bottom 0.0
     set positions {}
     set x $x0
     set previous ""
     foreach unit $units {
         if {[lindex $unit 1] eq "res"} {
-            set length [lindex $unit 2]
-            set half_x [expr {$length / 2.0 + 2.73}]
-            set half_y 0.9
-            set key res/$length
+            lassign $unit name kind width length pieces
+            set piece [res_piece $name $length $pieces]
+            set half_x [expr {$piece / 2.0 + 2.73}]
+            set half_y [expr {($pieces - 1) * ($width + 0.48) / 2.0 + $width / 2.0 + 0.65}]
+            set key res/$width/$piece/$pieces
         } else {
             lassign $unit name model w l
             set geometry [mos_geometry $model $w $l]
@@ -197,7 +217,7 @@ proc draw_row {units x0 ytop gap} {
     set channel_nets {}
     foreach unit $units {
         if {[lindex $unit 1] eq "res"} {
-            lappend channel_nets [lindex $unit 3] [lindex $unit 4]
+            lappend channel_nets [lindex $unit 5] [lindex $unit 6]
         } else {
             lassign $unit name model w l drain gate source
             lappend channel_nets $drain $source \
@@ -213,13 +233,38 @@ proc draw_row {units x0 ytop gap} {
     foreach unit $units position $positions {
         lassign $position x group_start
         if {[lindex $unit 1] eq "res"} {
-            lassign $unit name kind length end1 end2
-            place [res_cell $length] $x $yc 90
-            set pad_x [expr {$length / 2.0 + 0.9975}]
-            via1 [expr {$x - $pad_x}] $yc
-            via1 [expr {$x + $pad_x}] $yc
-            lappend terminals [list $end1 [expr {$x - $pad_x}] $yc sd]
-            lappend terminals [list $end2 [expr {$x + $pad_x}] $yc sd]
+            lassign $unit name kind width length pieces end1 end2 side
+            set piece [res_piece $name $length $pieces]
+            place [res_cell $width $piece $pieces] $x $yc 90
+            set pitch [expr {$width + 0.48}]
+            set pad_x [expr {$piece / 2.0 + 0.9975}]
+            set pad_half [expr {($width - 0.1) / 2.0}]
+            set near [expr {$side eq "left" ? -1 : 1}]
+
+            # series joins, alternately at the far and near ends
+            for {set k 0} {$k < $pieces - 1} {incr k} {
+                set join [expr {$k % 2 == 0 ? -$near : $near}]
+                set ya [expr {$yc + ($k - ($pieces - 1) / 2.0) * $pitch}]
+                rect metal1 [expr {$x + $join * ($piece / 2.0 - 0.055)}] [expr {$ya - $pad_half}] \
+                            [expr {$x + $join * ($piece / 2.0 + 2.05)}] [expr {$ya + $pitch + $pad_half}]
+            }
+
+            # With an even count both ends are on the near side, and their
+            # vias sit 1 um apart along the pads so that the lower end's stub
+            # clears the upper via.
+            set y_first [expr {$yc - ($pieces - 1) / 2.0 * $pitch}]
+            set y_last  [expr {$yc + ($pieces - 1) / 2.0 * $pitch}]
+            if {$pieces % 2 == 0} {
+                set x_first [expr {$x + $near * $pad_x + 0.5}]
+                set x_last  [expr {$x + $near * $pad_x - 0.5}]
+            } else {
+                set x_first [expr {$x + $near * $pad_x}]
+                set x_last  [expr {$x - $near * $pad_x}]
+            }
+            via1 $x_first $y_first
+            via1 $x_last $y_last
+            lappend terminals [list $end1 $x_first $y_first sd]
+            lappend terminals [list $end2 $x_last $y_last sd]
             continue
         }
         lassign $unit name model w l drain gate source
@@ -267,7 +312,6 @@ proc draw_row {units x0 ytop gap} {
         set track_y($net) [expr {$channel_bottom + 0.4 + $index * 0.8}]
         incr index
     }
-    set sd_top [expr {$channel_bottom + 0.4 + $index * 0.8}]
 
     # gate channel below the row
     set gate_nets [order_tracks [lmap t $terminals {
@@ -354,6 +398,12 @@ proc units {prefix count model w l drain gate source} {
 
 proc dummy {model w l net} {list dummy $model $w $l $net $net $net}
 
+proc resistor {name end1 end2 pieces {side left}} {
+    global size
+    lassign $size($name) width length
+    list $name res $width $length $pieces $end1 $end2 $side
+}
+
 # PMOS sources: every gate on pdiode
 set row_sources [concat \
     [list [dummy $plvt 4 1 vin]] \
@@ -402,8 +452,8 @@ set row_inputs [concat \
 
 set row_schedule [list \
     [list XMSH $nlvt 4 0.15 shunt sched_g ca_in] \
-    [list XRSH res $rsh_length shunt n1] \
-    [list XRD res $rd_length n1 dref] \
+    [resistor XRSH shunt n1 1] \
+    [resistor XRD n1 dref 1] \
     [list XMRR $nsvt 8 0.15 replica replica vss] \
     [list XMDG $nlvt 1 0.15 sched_g sched_g replica]]
 
@@ -539,25 +589,17 @@ array set spine_x [list \
     ca_in [expr {$row_x0 + 4.0}] d1 [expr {$row_x0 + 8.0}] \
     n1 [expr {$row_x0 + 11.5}] d2 [expr {$row_x0 + 18.0}]]
 
-# Rf in two series pieces, folded so that both ends come back to their
-# spines; netgen adds the lengths of series pieces.
-set rf_upper [expr {($rf_length + $spine_x(ca_in) - $spine_x(n1)) / 2.0}]
-set rf_lower [expr {$rf_length - $rf_upper}]
-set y [draw_row [list [list XRFa res $rf_upper n1 rf_mid]] \
-    [expr {$spine_x(n1) - 1.7325}] $y 1]
-set y [draw_row [list [list XRFb res $rf_lower ca_in rf_mid]] \
-    [expr {$spine_x(ca_in) - 1.7325}] $y 1]
-set spine_x(rf_mid) [expr {$spine_x(n1) + $rf_upper + 1.995}]
+set y [draw_row [list [resistor XRF n1 ca_in 4]] $row_x0 $y 1]
 set rows_bottom $y
 
 # ----------------------------------------------------------------------------
 # Cf below the rows
 # ----------------------------------------------------------------------------
 
-set cf_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cf_side l $cf_side]
-set cf_half_y [expr {$cf_side / 2.0 + 0.2}]
-set cf_x [expr {$spine_x(ca_in) - $cf_side / 2.0 - 0.67}]
-set cf_y [expr {$rows_bottom - 2.0 - $cf_half_y}]
+lassign $size(XCF) cf_width cf_length
+set cf_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cf_width l $cf_length]
+set cf_x [expr {$spine_x(ca_in) - $cf_width / 2.0 - 0.67}]
+set cf_y [expr {$rows_bottom - 2.0 - $cf_length / 2.0 - 0.2}]
 place $cf_cell $cf_x $cf_y
 
 # ----------------------------------------------------------------------------
@@ -570,6 +612,7 @@ set spine_ys(ca_in) [list $cf_y]
 foreach track $local_tracks {
     lassign $track net xa xb y side
     if {![info exists spine_x($net)]} {
+        if {$side ne "sd"} {fail "$net has gate tracks but no spine"}
         rect metal3 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
         continue
     }
