@@ -467,20 +467,37 @@ snap internal
 # ----------------------------------------------------------------------------
 # Pass array with its sense devices
 # ----------------------------------------------------------------------------
-# 80 fingers of 10 um in one generated device. Sources and drains take three
-# metal2 straps each, gathered by ten 2 um metal3 straps into 10 um buses
-# above (vin) and below (vout), which sizes every path for 10 mA at 1 mA/um.
+# 80 fingers of 10 um in two generated halves of 40, with the three sense
+# devices in a column between them at the same length and orientation.
+# Sources and drains take three metal2 straps each, gathered by six 2 um
+# metal3 straps a half into 10 um buses above (vin) and below (vout), which
+# sizes every path for 10 mA at 1 mA/um.
 
-set pass_fingers  80
-set pass_x        0.0
-set pass_y        0.0
-set pass_half     [expr {$pass_fingers * 0.24}]
-set pass_ring_x   [expr {$pass_half + 0.655}]
-set pass_cell [magic::gencell_makecell sky130::$psvt w 10 l 0.18 nf $pass_fingers viagt 100]
-place $pass_cell $pass_x $pass_y
+set pass_fingers   80
+set half_fingers   [expr {$pass_fingers / 2}]
+set half_width     [expr {$half_fingers * 0.24}]
+set half_ring      [expr {$half_width + 0.655}]
+set straps_a_half  6
 
-# gate pads joined by bars round the device
-set gate_edge [expr {$pass_ring_x + 0.6}]
+set sense_geometry [mos_geometry $psvt 0.8 0.18]
+set sense_cell     [mos_cell $psvt 0.8 0.18]
+set sense_ring     [dict get $sense_geometry ring_x]
+set sense_pitch    [expr {2 * $sense_ring - 0.17}]
+set sense_half     [expr {$sense_pitch + $sense_ring}]
+
+# The rings stay 0.4 um apart, because the two cells' ring contacts do not
+# line up and would overlap.
+set half_x         [expr {$sense_half + 0.4 + $half_ring}]
+set array_half     [expr {$half_x + $half_width + 0.2}]
+set gate_edge      [expr {$half_x + $half_ring + 0.6}]
+
+set pass_cell [magic::gencell_makecell sky130::$psvt w 10 l 0.18 nf $half_fingers viagt 100]
+foreach side {-1 1} {
+    place $pass_cell [expr {$side * $half_x}] 0.0
+}
+rect nwell [expr {-$half_x}] -6.095 $half_x 6.095
+
+# gate pads joined by bars round both halves
 foreach side {-1 1} {
     set y [expr {$side * 5.32}]
     rect metal1 [expr {-$gate_edge - 0.4}] [expr {$y - 0.115}] [expr {$gate_edge + 0.4}] [expr {$y + 0.115}]
@@ -492,18 +509,21 @@ foreach side {-1 1} {
 
 # metal2 straps, vin on even ones
 set strap_nets {vin vout vin vout vin vout}
-for {set k 0} {$k < 6} {incr k} {
-    set y0 [expr {-4.95 + $k * 1.7}]
-    set y1 [expr {$y0 + 1.4}]
-    set strap_y0($k) $y0
-    set strap_y1($k) $y1
-    rect metal2 [expr {-$pass_half - 0.2}] $y0 [expr {$pass_half + 0.2}] $y1
-    for {set i 0} {$i <= $pass_fingers} {incr i} {
-        set net [expr {$i % 2 == 0 ? "vin" : "vout"}]
-        if {$net ne [lindex $strap_nets $k]} continue
-        set x [expr {($i - $pass_fingers / 2) * 0.48}]
-        rect metal1 [expr {$x - 0.18}] [expr {$y0 + 0.05}] [expr {$x + 0.18}] [expr {$y1 - 0.05}]
-        via_area via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+foreach side {-1 1} {
+    set xc [expr {$side * $half_x}]
+    for {set k 0} {$k < 6} {incr k} {
+        set y0 [expr {-4.95 + $k * 1.7}]
+        set y1 [expr {$y0 + 1.4}]
+        set strap_y0($k) $y0
+        set strap_y1($k) $y1
+        rect metal2 [expr {$xc - $half_width - 0.2}] $y0 [expr {$xc + $half_width + 0.2}] $y1
+        for {set i 0} {$i <= $half_fingers} {incr i} {
+            set net [expr {$i % 2 == 0 ? "vin" : "vout"}]
+            if {$net ne [lindex $strap_nets $k]} continue
+            set x [expr {$xc + ($i - $half_fingers / 2) * 0.48}]
+            rect metal1 [expr {$x - 0.18}] [expr {$y0 + 0.05}] [expr {$x + 0.18}] [expr {$y1 - 0.05}]
+            via_area via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+        }
     }
 }
 
@@ -511,41 +531,39 @@ for {set k 0} {$k < 6} {incr k} {
 set bus_width   10.0
 set vin_bus_y0  7.0
 set vout_bus_y1 -7.0
-set strap_pitch [expr {2 * ($pass_half + 0.2) / 10.0}]
+set strap_pitch [expr {2 * ($half_width + 0.2) / $straps_a_half}]
 set ring_strip_y [expr {5.0 + 0.915 - 0.085}]
-rect metal2 [expr {-$pass_half - 0.2}] [expr {$ring_strip_y - 0.18}] \
-            [expr {$pass_half + 0.2}]  [expr {$ring_strip_y + 0.18}]
-for {set k 0} {$k < 10} {incr k} {
-    set x0 [expr {-$pass_half - 0.2 + $k * $strap_pitch + 0.3}]
-    set x1 [expr {$x0 + 2.0}]
-    set net [expr {$k % 2 == 0 ? "vin" : "vout"}]
-    if {$net eq "vin"} {
-        rect metal3 $x0 -4.95 $x1 [expr {$vin_bus_y0 + 0.5}]
-        # nwell tie from the ring strip
-        for {set x [expr {$x0 + 0.4}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
-            via1 $x $ring_strip_y
+foreach side {-1 1} {
+    set left [expr {$side * $half_x - $half_width - 0.2}]
+    rect metal2 $left [expr {$ring_strip_y - 0.18}] \
+                [expr {$left + 2 * $half_width + 0.4}] [expr {$ring_strip_y + 0.18}]
+    for {set k 0} {$k < $straps_a_half} {incr k} {
+        set x0 [expr {$left + $k * $strap_pitch + ($strap_pitch - 2.0) / 2.0}]
+        set x1 [expr {$x0 + 2.0}]
+        set net [expr {$k % 2 == 0 ? "vin" : "vout"}]
+        if {$net eq "vin"} {
+            rect metal3 $x0 -4.95 $x1 [expr {$vin_bus_y0 + 0.5}]
+            # nwell tie from the ring strip
+            for {set x [expr {$x0 + 0.4}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
+                via1 $x $ring_strip_y
+            }
+            via_area via2 [expr {$x0 + 0.1}] [expr {$ring_strip_y - 0.14}] [expr {$x1 - 0.1}] [expr {$ring_strip_y + 0.14}]
+        } else {
+            rect metal3 $x0 [expr {$vout_bus_y1 - 0.5}] $x1 5.0
         }
-        via_area via2 [expr {$x0 + 0.1}] [expr {$ring_strip_y - 0.14}] [expr {$x1 - 0.1}] [expr {$ring_strip_y + 0.14}]
-    } else {
-        rect metal3 $x0 [expr {$vout_bus_y1 - 0.5}] $x1 5.0
-    }
-    for {set s 0} {$s < 6} {incr s} {
-        if {[lindex $strap_nets $s] ne $net} continue
-        via_area via2 [expr {$x0 + 0.1}] [expr {$strap_y0($s) + 0.1}] [expr {$x1 - 0.1}] [expr {$strap_y1($s) - 0.1}]
+        for {set s 0} {$s < 6} {incr s} {
+            if {[lindex $strap_nets $s] ne $net} continue
+            via_area via2 [expr {$x0 + 0.1}] [expr {$strap_y0($s) + 0.1}] [expr {$x1 - 0.1}] [expr {$strap_y1($s) - 0.1}]
+        }
     }
 }
 
-# sense devices at the right edge, in the pass device's well
-set sense_geometry [mos_geometry $psvt 0.8 0.18]
-set sense_cell [mos_cell $psvt 0.8 0.18]
-set sense_pitch [expr {2 * [dict get $sense_geometry ring_x] - 0.17}]
-set sense_x0 [expr {$gate_edge + 0.4 + 0.6 + [dict get $sense_geometry ring_x]}]
-rect nwell [expr {$pass_ring_x}] -1.5 [expr {$sense_x0}] 1.5
-set sense_units {{XMS load_sense -3.0} {XMG1 sched_d -3.8} {XMG2 sched_d -3.8}}
-set x $sense_x0
-foreach sense $sense_units {
-    lassign $sense name drain wire_y
-    place $sense_cell $x 0
+# sense devices, schedule replicas either side of the load_hi replica
+set bus_bottom [expr {$vout_bus_y1 - $bus_width}]
+array set sense_wire_y [list load_sense [expr {$bus_bottom - 0.6}] sched_d [expr {$bus_bottom - 1.4}]]
+set x [expr {-$sense_pitch}]
+foreach {name drain} {XMG1 sched_d XMS load_sense XMG2 sched_d} {
+    place $sense_cell $x 0.0
     rect metal1 [expr {$x - 0.145}] [expr {0.72 - 0.115}] [expr {$x + 0.145}] [expr {0.72 + 0.225}]
     set xs [expr {$x - 0.235}]
     set xd [expr {$x + 0.235}]
@@ -553,31 +571,31 @@ foreach sense $sense_units {
     rect metal2 [expr {$xs - 0.07}] 0.27 [expr {$xs + 0.07}] [expr {$vin_bus_y0 + 0.3}]
     via2 $xs [expr {$vin_bus_y0 + 0.3}]
     via1 $xd -0.27
-    rect metal2 [expr {$xd - 0.07}] $wire_y [expr {$xd + 0.07}] -0.27
-    via2 $xd $wire_y
-    trunk_point $drain [expr {$xd - 0.2}] $wire_y sd
+    rect metal2 [expr {$xd - 0.07}] $sense_wire_y($drain) [expr {$xd + 0.07}] -0.27
+    via2 $xd $sense_wire_y($drain)
+    trunk_point $drain [expr {$xd - 0.2}] $sense_wire_y($drain) sd
     set x [expr {$x + $sense_pitch}]
 }
-set sense_right [expr {$x - $sense_pitch + [dict get $sense_geometry ring_x]}]
 set sense_strip_y [expr {0.4 + 0.915 - 0.085}]
-rect metal1 [expr {$sense_x0 - [dict get $sense_geometry ring_x] + 0.11}] [expr {$sense_strip_y - 0.115}] \
-            [expr {$sense_right - 0.11}] [expr {$sense_strip_y + 0.115}]
+rect metal1 [expr {-$sense_half + 0.11}] [expr {$sense_strip_y - 0.115}] \
+            [expr {$sense_half - 0.11}] [expr {$sense_strip_y + 0.115}]
 
-# sense gates on one bar from the joiner
-rect metal1 [expr {$gate_edge + 0.2}] [expr {-0.72 - 0.115}] [expr {$sense_right + 0.5}] [expr {-0.72 + 0.115}]
-trunk_point gate [expr {$sense_right + 0.3}] -0.72 metal1
+# sense gates on one bar, dropped to the lower gate bar
+rect metal1 [expr {-$sense_pitch - 0.145}] [expr {-0.72 - 0.115}] [expr {$sense_pitch + 0.145}] [expr {-0.72 + 0.115}]
+rect metal1 -0.115 -5.32 0.115 -0.72
+trunk_point gate [expr {$gate_edge + 0.2}] 0.0 metal1
 
 # buses reach their trunks later
-trunk_point vin  [expr {-$pass_half - 0.2}] [expr {$vin_bus_y0 + $bus_width / 2.0}] bus
-trunk_point vout [expr {-$pass_half - 0.2}] [expr {$vout_bus_y1 - $bus_width / 2.0}] bus
+trunk_point vin  [expr {-$array_half}] [expr {$vin_bus_y0 + $bus_width / 2.0}] bus
+trunk_point vout [expr {-$array_half}] [expr {$vout_bus_y1 - $bus_width / 2.0}] bus
 
 # ----------------------------------------------------------------------------
 # Current amplifier rows
 # ----------------------------------------------------------------------------
 
-set row_x0 [expr {-$pass_half - 0.2}]
-set row_right $sense_right
-set y [expr {$vout_bus_y1 - $bus_width - 1.5}]
+set row_x0 [expr {-$array_half}]
+set row_right [expr {$gate_edge + 0.4}]
+set y [expr {$bus_bottom - 2.5}]
 foreach {units gap} [list \
         $row_pmos_bias 1 $row_nmos_bias 0 $row_sources 0 $row_cascodes 0 \
         $row_nmos_cascodes 0 $row_inputs 0 $row_schedule 1] {
