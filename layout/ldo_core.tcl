@@ -29,12 +29,18 @@ foreach device {XRF XRSH XRD XRRB XRDB XRSU XRSD XCF XCRB XCDB} {
     set size($device) [list [schematic_size $device w] [schematic_size $device l]]
 }
 
-set mf1_units      6
-set mf2_units      8
-set replica_units  4
+set mf1_units        9
+set mf1_cascodes     6
+set mf2_units        7
+set replica_units    2
 
-set out_dir        build/layout
-set letters        {a b c d e f g h i j k l m n o p}
+set out_dir          build/layout
+set letters          {a b c d e f g h i j k l m n o p}
+
+# Unit orders. Mf1 (A) and Mf2 (B) sit either side of a centre unit (D) so
+# that both centroids fall on it, and this order also keeps their second
+# moments within 1% of each other.
+set amplifier_order  {A B A B A B A B D A A B A A B B A}
 
 # ----------------------------------------------------------------------------
 # Painting helpers
@@ -404,22 +410,40 @@ proc resistor {name end1 end2 pieces {side left}} {
     list $name res $width $length $pieces $end1 $end2 $side
 }
 
-# PMOS sources: every gate on pdiode
+# Units in the order given, one symbol a unit; every unit must be used.
+proc interleave {order groups} {
+    set result {}
+    foreach symbol $order {
+        set group [dict get $groups $symbol]
+        if {![llength $group]} {fail "order {$order} has too many $symbol"}
+        lappend result [lindex $group 0]
+        dict set groups $symbol [lrange $group 1 end]
+    }
+    dict for {symbol group} $groups {
+        if {[llength $group]} {fail "order {$order} has too few $symbol"}
+    }
+    return $result
+}
+
+# PMOS sources: every gate on pdiode, the Mf1 and Mf2 sources about XMB0
+set replica_sources [units XMB4 $replica_units $plvt 4 1 replica pdiode vin]
 set row_sources [concat \
     [list [dummy $plvt 4 1 vin]] \
-    [list [list XMB0 $plvt 4 1 pdiode pdiode vin]] \
     [list [list XMB3 $plvt 4 1 vcas pdiode vin]] \
-    [units XMB1 $mf1_units     $plvt 4 1 pc1 pdiode vin] \
-    [units XMB2 $mf2_units     $plvt 4 1 pc2 pdiode vin] \
-    [units XMB4 $replica_units $plvt 4 1 replica pdiode vin] \
+    [lrange $replica_sources 0 0] \
+    [interleave $amplifier_order [dict create \
+        A [units XMB1 $mf1_units $plvt 4 1 pc1 pdiode vin] \
+        B [units XMB2 $mf2_units $plvt 4 1 pc2 pdiode vin] \
+        D [list [list XMB0 $plvt 4 1 pdiode pdiode vin]]]] \
+    [lrange $replica_sources 1 end] \
     [list [list XMB5 $plvt 4 1 dref pdiode vin]] \
     [list [dummy $plvt 4 1 vin]]]
 
 # PMOS cascodes: every gate on pcc
 set row_cascodes [concat \
     [list [dummy $plvt 4 1 vin]] \
-    [units XMBC1 $mf1_units $plvt 4 1 n1   pcc pc1] \
-    [units XMBC2 $mf2_units $plvt 4 1 gate pcc pc2] \
+    [units XMBC1 $mf1_cascodes $plvt 4 1 n1   pcc pc1] \
+    [units XMBC2 $mf2_units    $plvt 4 1 gate pcc pc2] \
     [list [dummy $plvt 4 1 vin]]]
 
 set row_pmos_bias [list \
@@ -439,22 +463,24 @@ set row_nmos_bias [list \
 # NMOS cascodes: every gate on vcas
 set row_nmos_cascodes [concat \
     [list [dummy $nlvt 4 0.5 vss]] \
-    [units XMC1 $mf1_units $nlvt 4 0.5 n1   vcas d1] \
-    [units XMC2 $mf2_units $nlvt 4 0.5 gate vcas d2] \
+    [units XMC1 $mf1_cascodes $nlvt 4 0.5 n1   vcas d1] \
+    [units XMC2 $mf2_units    $nlvt 4 0.5 gate vcas d2] \
     [list [dummy $nlvt 4 0.5 vss]]]
 
+# Mf1 and Mf2 about Rd's diode, which runs at their current density
 set row_inputs [concat \
     [list [dummy $nsvt 2 0.15 vss]] \
-    [units XMF1 $mf1_units $nsvt 2 0.15 d1 ca_in vss] \
-    [units XMF2 $mf2_units $nsvt 2 0.15 d2 n1    vss] \
-    [list [list XMDR $nsvt 2 0.15 dref dref vss]] \
+    [interleave $amplifier_order [dict create \
+        A [units XMF1 $mf1_units $nsvt 2 0.15 d1 ca_in vss] \
+        B [units XMF2 $mf2_units $nsvt 2 0.15 d2 n1    vss] \
+        D [list [list XMDR $nsvt 2 0.15 dref dref vss]]]] \
     [list [dummy $nsvt 2 0.15 vss]]]
 
 set row_schedule [list \
     [list XMSH $nlvt 4 0.15 shunt sched_g ca_in] \
     [resistor XRSH shunt n1 1] \
     [resistor XRD n1 dref 1] \
-    [list XMRR $nsvt 8 0.15 replica replica vss] \
+    [list XMRR $nsvt 4 0.15 replica replica vss] \
     [list XMDG $nlvt 1 0.15 sched_g sched_g replica]]
 
 # ----------------------------------------------------------------------------
