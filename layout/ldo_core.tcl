@@ -33,14 +33,18 @@ set mf1_units        9
 set mf1_cascodes     6
 set mf2_units        7
 set replica_units    2
+set feed_units       2
+set load_units       3
 
 set out_dir          build/layout
 set letters          {a b c d e f g h i j k l m n o p}
 
 # Unit orders. Mf1 (A) and Mf2 (B) sit either side of a centre unit (D) so
 # that both centroids fall on it, and this order also keeps their second
-# moments within 1% of each other.
+# moments within 1% of each other. Each path's loads (L) and replica feeds
+# (F) share one centroid in the same way.
 set amplifier_order  {A B A B A B A B D A A B A A B B A}
+set path_order       {L F L F L}
 
 # ----------------------------------------------------------------------------
 # Painting helpers
@@ -155,16 +159,19 @@ proc trunk_point {net x y kind} {
     lappend trunk_points [list $net $x $y $kind]
 }
 
-# The current amplifier's own nodes never reach the trunk band: their tracks
-# span only their terminals and meet on a short metal4 spine.
-set local_nets {n1 ca_in d1 d2 shunt}
+# The current amplifier's own nodes and those of the release and dip paths
+# never reach the trunk band: their tracks span only their terminals and
+# meet on a short metal4 spine.
+set local_nets {n1 ca_in d1 d2 shunt
+                rel_out rel_ref rel_in rel_src dip_out dip_ref dip_in dip_src}
 set local_tracks {}
 
 # Track order in every channel. The gate and the amplifier's input are kept
 # off n1 and d2 by supply tracks, because coupling between them measurably
 # cut the Cf loop's phase margin at 10 mA.
-set track_order {ca_in d2 vin vss gate pc1 pc2 d1 pdiode pcc vcas shift
-                 sched_g sched_d replica dref shunt ib_core vout load_sense n1}
+set track_order {ca_in d2 rel_out dip_out vin vss gate pc1 pc2 d1 pdiode pcc
+                 vcas shift sched_g sched_d replica dref shunt rel_in dip_in
+                 rel_ref dip_ref rel_src dip_src ib_core vout load_sense n1}
 
 proc order_tracks {nets} {
     global track_order
@@ -483,6 +490,28 @@ set row_schedule [list \
     [list XMRR $nsvt 4 0.15 replica replica vss] \
     [list XMDG $nlvt 1 0.15 sched_g sched_g replica]]
 
+# Release path on the left, dip path on the right. Each replica diode sits
+# beside its stage device.
+set row_path_pmos [concat \
+    [list [list XRPU $plvt 2 0.5 gate rel_out rel_src]] \
+    [list [dummy $plvt 1 4 vin]] \
+    [interleave $path_order [dict create \
+        L [units XRL  $load_units $plvt 1 4 rel_out pdiode vin] \
+        F [units XRB1 $feed_units $plvt 1 4 rel_ref pdiode vin]]] \
+    [list [dummy $plvt 1 4 vin]] \
+    [list [list XDRP $psvt 4 0.5 dip_ref dip_ref vin]] \
+    [list [list XDA  $psvt 4 0.5 dip_out dip_in  vin]]]
+
+set row_path_nmos [concat \
+    [list [list XRRP $nsvt 4 0.5 rel_ref rel_ref vss]] \
+    [list [list XRA  $nsvt 4 0.5 rel_out rel_in  vss]] \
+    [list [dummy $nsvt 1 4 vss]] \
+    [interleave $path_order [dict create \
+        L [units XDL  $load_units $nsvt 1 4 dip_out ib_core vss] \
+        F [units XDB1 $feed_units $nsvt 1 4 dip_ref ib_core vss]]] \
+    [list [dummy $nsvt 1 4 vss]] \
+    [list [list XDPD $nlvt 1 0.5 gate dip_out dip_src]]]
+
 # ----------------------------------------------------------------------------
 # Top cell
 # ----------------------------------------------------------------------------
@@ -634,25 +663,72 @@ array set spine_x [list \
     n1 [expr {$row_x0 + 11.5}] d2 [expr {$row_x0 + 18.0}]]
 
 set y [draw_row [list [resistor XRF n1 ca_in 4]] $row_x0 $y 1]
-set rows_bottom $y
 
 # ----------------------------------------------------------------------------
-# Cf below the rows
+# Sensing and coupling capacitors
+# ----------------------------------------------------------------------------
+# Each bottom plate is reached through the metal4 strip that the generator
+# draws along its right edge, where the plate's spine lands. The top plates
+# (cf_top) are joined on metal5 above the capacitors. Their via4 sits off the
+# plates, because Magic reads via4 over the plate's own via3 as a broken MIM
+# contact.
+
+set cap_top [expr {$y - 2.0}]
+set cap_bottom $cap_top
+set bar_y [expr {$cap_top + 1.0}]
+set plate_x {}
+set x_left ""
+foreach {name plate} {XCF ca_in XCRB rel_in XCDB dip_in} {
+    lassign $size($name) width length
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+    if {$x_left eq ""} {
+        set x [expr {$spine_x(ca_in) - $width / 2.0 - 0.67}]
+    } else {
+        set x [expr {$x_left + 1.5 + $width / 2.0 + 0.93}]
+        set spine_x($plate) [expr {$x + $width / 2.0 + 0.67}]
+    }
+    set y [expr {$cap_top - $length / 2.0 - 0.2}]
+    place $cell $x $y
+    set cap_x($name) $x
+    set cap_y($name) $y
+    set spine_ys($plate) [list $y]
+    set x_left [expr {$x + $width / 2.0 + 0.93}]
+    set cap_bottom [expr {min($cap_bottom, $y - $length / 2.0 - 0.2)}]
+
+    set top_x [expr {$x - 0.73}]
+    lappend plate_x $top_x
+    rect metal4 [expr {$top_x - 0.8}] [expr {$y + $length / 2.0 - 1.2}] [expr {$top_x + 0.8}] [expr {$bar_y + 0.8}]
+    via_area via4 [expr {$top_x - 0.6}] [expr {$bar_y - 0.6}] [expr {$top_x + 0.6}] [expr {$bar_y + 0.6}]
+}
+rect metal5 [expr {[lindex $plate_x 0] - 0.8}] [expr {$bar_y - 0.8}] \
+            [expr {[lindex $plate_x end] + 0.8}] [expr {$bar_y + 0.8}]
+
+# ----------------------------------------------------------------------------
+# Release and dip paths
 # ----------------------------------------------------------------------------
 
-lassign $size(XCF) cf_width cf_length
-set cf_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cf_width l $cf_length]
-set cf_x [expr {$spine_x(ca_in) - $cf_width / 2.0 - 0.67}]
-set cf_y [expr {$rows_bottom - 2.0 - $cf_length / 2.0 - 0.2}]
-place $cf_cell $cf_x $cf_y
+array set spine_x [list \
+    rel_src [expr {$row_x0 + 3.0}] rel_out [expr {$row_x0 + 5.0}] \
+    rel_ref [expr {$row_x0 + 7.0}] \
+    dip_src [expr {$spine_x(dip_in) - 5.7}] dip_ref [expr {$spine_x(dip_in) - 2.7}] \
+    dip_out [expr {$spine_x(dip_in) + 1.8}]]
+
+set y [expr {$cap_bottom - 2.0}]
+foreach {units gap} [list \
+        $row_path_pmos 0 $row_path_nmos 0 \
+        [list [resistor XRRB rel_ref rel_in 10]] 1 \
+        [list [resistor XRDB dip_ref dip_in 10 right]] 1 \
+        [list [resistor XRSU rel_src vin 4] [resistor XRSD dip_src vss 4 right]] 1] {
+    set y [draw_row $units $row_x0 $y $gap]
+}
 
 # ----------------------------------------------------------------------------
 # Spines
 # ----------------------------------------------------------------------------
-# Each local track runs from its terminals to its net's spine; the ca_in
-# spine ends on Cf's lower plate. Shunt lies in one row and has none.
+# Each local track runs from its terminals to its net's spine; the ca_in,
+# rel_in and dip_in spines end on their capacitors' lower plates. Shunt lies
+# in one row and has none.
 
-set spine_ys(ca_in) [list $cf_y]
 foreach track $local_tracks {
     lassign $track net xa xb y side
     if {![info exists spine_x($net)]} {
@@ -681,7 +757,9 @@ foreach net [array names spine_ys] {
 # ----------------------------------------------------------------------------
 # Trunks
 # ----------------------------------------------------------------------------
-# One metal4 trunk a net, right of everything, each track ended on it.
+# One metal4 trunk a net, right of everything, each track ended on it. The
+# gate trunk runs the full height between the supply trunks and is spaced
+# off them, because its coupling to them loads the fast loop.
 
 set right_edge $row_right
 foreach point $trunk_points {
@@ -690,12 +768,15 @@ foreach point $trunk_points {
 set trunk_nets {vin gate vss vout ib_core load_sense sched_d pdiode pcc
                 vcas pc1 pc2 shift sched_g replica dref}
 array set trunk_width {vin 2.0 vss 2.0}
+array set trunk_space {gate 2.0}
 set x [expr {$right_edge + 3.0}]
 foreach net $trunk_nets {
     set width [expr {[info exists trunk_width($net)] ? $trunk_width($net) : 0.6}]
+    set space [expr {[info exists trunk_space($net)] ? $trunk_space($net) : 0.5}]
+    set x [expr {$x + $space - 0.5}]
     set trunk_x($net) [expr {$x + $width / 2.0}]
     set trunk_half($net) [expr {$width / 2.0}]
-    set x [expr {$x + $width + 0.5}]
+    set x [expr {$x + $width + $space}]
 }
 set band_right $x
 
@@ -756,7 +837,7 @@ port_label vin        metal3 0.0 [expr {$vin_bus_y0 + $bus_width / 2.0}] 1
 port_label vss        metal4 $trunk_x(vss) [expr {$trunk_y0(vss) + 0.3}] 2
 port_label gate       metal4 $trunk_x(gate) [expr {$trunk_y1(gate) - 0.3}] 3
 port_label vout       metal3 0.0 [expr {$vout_bus_y1 - $bus_width / 2.0}] 4
-port_label cf_top     metal4 $cf_x $cf_y 5
+port_label cf_top     metal4 $cap_x(XCF) $cap_y(XCF) 5
 port_label ib_core    metal4 $trunk_x(ib_core) [expr {$trunk_y0(ib_core) + 0.3}] 6
 port_label load_sense metal4 $trunk_x(load_sense) [expr {$trunk_y1(load_sense) - 0.3}] 7
 
