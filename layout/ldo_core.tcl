@@ -2,33 +2,49 @@
 # ldo_core.tcl          Magic layout of the LDO150 core
 # ----------------------------------------------------------------------------
 
+proc fail {message} {
+    puts stderr "ldo_core.tcl: $message"
+    exit 1
+}
+
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-# Rf, Rsh, Rd and Cf are read from the schematic, because LVS does not compare a
-# resistor's length and the two copies could drift apart unseen.
+# Resistor and capacitor sizes are read from the schematic, because LVS does
+# not compare a resistor's length and the two copies could drift apart unseen.
 
 set schematic_file [open circuit/ldo_core.spice]
 set schematic [read $schematic_file]
 close $schematic_file
-foreach {name pattern} {
-    rf_length  {^XRF\s.*\sl=([0-9.]+)}
-    rsh_length {^XRSH\s.*\sl=([0-9.]+)}
-    rd_length  {^XRD\s.*\sl=([0-9.]+)}
-    cf_side    {^XCF\s.*\sw=([0-9.]+)}
-} {
-    if {![regexp -line $pattern $schematic -> $name]} {
-        puts stderr "ldo_core.tcl: no size for $name in circuit/ldo_core.spice"
-        exit 1
+
+proc schematic_size {device key} {
+    global schematic
+    if {![regexp -line "^$device\\s.*\\s$key=(\[0-9.\]+)" $schematic -> value]} {
+        fail "no $key for $device in circuit/ldo_core.spice"
     }
+    return $value
 }
 
-set mf1_units      6
-set mf2_units      8
-set replica_units  4
+foreach device {XRF XRSH XRD XRRB XRDB XRSU XRSD XCF XCRB XCDB} {
+    set size($device) [list [schematic_size $device w] [schematic_size $device l]]
+}
 
-set out_dir        build/layout
-set letters        {a b c d e f g h i j k l m n o p}
+set mf1_units        9
+set mf1_cascodes     6
+set mf2_units        7
+set replica_units    2
+set feed_units       2
+set load_units       3
+
+set out_dir          build/layout
+set letters          {a b c d e f g h i j k l m n o p}
+
+# Unit orders. Mf1 (A) and Mf2 (B) sit either side of a centre unit (D) so
+# that both centroids fall on it, and this order also keeps their second
+# moments within 1% of each other. Each path's loads (L) and replica feeds
+# (F) share one centroid in the same way.
+set amplifier_order  {A B A B A B A B D A A B A A B B A}
+set path_order       {L F L F L}
 
 # ----------------------------------------------------------------------------
 # Painting helpers
@@ -94,12 +110,15 @@ proc mos_cell {model w l} {
     return $cell_cache($key)
 }
 
-proc res_cell {length} {
+# A resistor is drawn as equal bars side by side in one guard ring, which
+# the script joins in series; netgen adds the lengths of series pieces.
+proc res_cell {width length pieces} {
     global cell_cache
-    set key "res/$length"
+    set key "res/$width/$length/$pieces"
     if {![info exists cell_cache($key)]} {
         set cell_cache($key) [magic::gencell_makecell \
-            sky130::sky130_fd_pr__res_high_po_0p35 w 0.5 wmax 0.5 l $length]
+            sky130::sky130_fd_pr__res_high_po_0p35 w $width wmax $width \
+            l $length nx $pieces]
     }
     return $cell_cache($key)
 }
@@ -116,6 +135,16 @@ proc mos_geometry {model w l} {
         gate_x [expr {max(0.145, $l / 2.0 - 0.02)}] pmos $pmos
 }
 
+# The generator snaps a bar's length to 0.01 um, so a resistor whose length
+# does not split evenly into its bars stops the build.
+proc res_piece {name length pieces} {
+    set piece [expr {$length / double($pieces)}]
+    if {abs($piece * 100.0 - round($piece * 100.0)) > 1e-6} {
+        fail "$name: $length um does not split into $pieces bars on a 0.01 um grid"
+    }
+    return $piece
+}
+
 # ----------------------------------------------------------------------------
 # Rows of units and their channels
 # ----------------------------------------------------------------------------
@@ -130,16 +159,19 @@ proc trunk_point {net x y kind} {
     lappend trunk_points [list $net $x $y $kind]
 }
 
-# The current amplifier's own nodes never reach the trunk band: their tracks
-# span only their terminals and meet on a short metal4 spine.
-set local_nets {n1 ca_in d1 d2 rf_mid shunt}
+# The current amplifier's own nodes and those of the release and dip paths
+# never reach the trunk band: their tracks span only their terminals and
+# meet on a short metal4 spine.
+set local_nets {n1 ca_in d1 d2 shunt
+                rel_out rel_ref rel_in rel_src dip_out dip_ref dip_in dip_src}
 set local_tracks {}
 
 # Track order in every channel. The gate and the amplifier's input are kept
 # off n1 and d2 by supply tracks, because coupling between them measurably
 # cut the Cf loop's phase margin at 10 mA.
-set track_order {ca_in d2 vin vss gate pc1 pc2 d1 pdiode pcc vcas shift
-                 sched_g sched_d replica dref shunt ib_core vout load_sense n1}
+set track_order {ca_in d2 rel_out dip_out vin vss gate pc1 pc2 d1 pdiode pcc
+                 vcas shift sched_g sched_d replica dref shunt rel_in dip_in
+                 rel_ref dip_ref rel_src dip_src ib_core vout load_sense n1}
 
 proc order_tracks {nets} {
     global track_order
@@ -149,22 +181,23 @@ proc order_tracks {nets} {
         [lsort -unique $nets]
 }
 
-# unit: {name model w l drain gate source} or {name res length end1 end2}
+# unit: {name model w l drain gate source}
+#    or {name res w length pieces end1 end2 side}, ends on the left or right
 proc draw_row {units x0 ytop gap} {
     global row_right
 
     # row height and unit positions
     set ring_top 0.0
-    set ring_bottom 0.0
     set positions {}
     set x $x0
     set previous ""
     foreach unit $units {
         if {[lindex $unit 1] eq "res"} {
-            set length [lindex $unit 2]
-            set half_x [expr {$length / 2.0 + 2.73}]
-            set half_y 0.9
-            set key res/$length
+            lassign $unit name kind width length pieces
+            set piece [res_piece $name $length $pieces]
+            set half_x [expr {$piece / 2.0 + 2.73}]
+            set half_y [expr {($pieces - 1) * ($width + 0.48) / 2.0 + $width / 2.0 + 0.65}]
+            set key res/$width/$piece/$pieces
         } else {
             lassign $unit name model w l
             set geometry [mos_geometry $model $w $l]
@@ -197,7 +230,7 @@ proc draw_row {units x0 ytop gap} {
     set channel_nets {}
     foreach unit $units {
         if {[lindex $unit 1] eq "res"} {
-            lappend channel_nets [lindex $unit 3] [lindex $unit 4]
+            lappend channel_nets [lindex $unit 5] [lindex $unit 6]
         } else {
             lassign $unit name model w l drain gate source
             lappend channel_nets $drain $source \
@@ -213,13 +246,38 @@ proc draw_row {units x0 ytop gap} {
     foreach unit $units position $positions {
         lassign $position x group_start
         if {[lindex $unit 1] eq "res"} {
-            lassign $unit name kind length end1 end2
-            place [res_cell $length] $x $yc 90
-            set pad_x [expr {$length / 2.0 + 0.9975}]
-            via1 [expr {$x - $pad_x}] $yc
-            via1 [expr {$x + $pad_x}] $yc
-            lappend terminals [list $end1 [expr {$x - $pad_x}] $yc sd]
-            lappend terminals [list $end2 [expr {$x + $pad_x}] $yc sd]
+            lassign $unit name kind width length pieces end1 end2 side
+            set piece [res_piece $name $length $pieces]
+            place [res_cell $width $piece $pieces] $x $yc 90
+            set pitch [expr {$width + 0.48}]
+            set pad_x [expr {$piece / 2.0 + 0.9975}]
+            set pad_half [expr {($width - 0.1) / 2.0}]
+            set near [expr {$side eq "left" ? -1 : 1}]
+
+            # series joins, alternately at the far and near ends
+            for {set k 0} {$k < $pieces - 1} {incr k} {
+                set join [expr {$k % 2 == 0 ? -$near : $near}]
+                set ya [expr {$yc + ($k - ($pieces - 1) / 2.0) * $pitch}]
+                rect metal1 [expr {$x + $join * ($piece / 2.0 - 0.055)}] [expr {$ya - $pad_half}] \
+                            [expr {$x + $join * ($piece / 2.0 + 2.05)}] [expr {$ya + $pitch + $pad_half}]
+            }
+
+            # With an even count both ends are on the near side, and their
+            # vias sit 1 um apart along the pads so that the lower end's stub
+            # clears the upper via.
+            set y_first [expr {$yc - ($pieces - 1) / 2.0 * $pitch}]
+            set y_last  [expr {$yc + ($pieces - 1) / 2.0 * $pitch}]
+            if {$pieces % 2 == 0} {
+                set x_first [expr {$x + $near * $pad_x + 0.5}]
+                set x_last  [expr {$x + $near * $pad_x - 0.5}]
+            } else {
+                set x_first [expr {$x + $near * $pad_x}]
+                set x_last  [expr {$x - $near * $pad_x}]
+            }
+            via1 $x_first $y_first
+            via1 $x_last $y_last
+            lappend terminals [list $end1 $x_first $y_first sd]
+            lappend terminals [list $end2 $x_last $y_last sd]
             continue
         }
         lassign $unit name model w l drain gate source
@@ -267,7 +325,6 @@ proc draw_row {units x0 ytop gap} {
         set track_y($net) [expr {$channel_bottom + 0.4 + $index * 0.8}]
         incr index
     }
-    set sd_top [expr {$channel_bottom + 0.4 + $index * 0.8}]
 
     # gate channel below the row
     set gate_nets [order_tracks [lmap t $terminals {
@@ -354,22 +411,46 @@ proc units {prefix count model w l drain gate source} {
 
 proc dummy {model w l net} {list dummy $model $w $l $net $net $net}
 
-# PMOS sources: every gate on pdiode
+proc resistor {name end1 end2 pieces {side left}} {
+    global size
+    lassign $size($name) width length
+    list $name res $width $length $pieces $end1 $end2 $side
+}
+
+# Units in the order given, one symbol a unit; every unit must be used.
+proc interleave {order groups} {
+    set result {}
+    foreach symbol $order {
+        set group [dict get $groups $symbol]
+        if {![llength $group]} {fail "order {$order} has too many $symbol"}
+        lappend result [lindex $group 0]
+        dict set groups $symbol [lrange $group 1 end]
+    }
+    dict for {symbol group} $groups {
+        if {[llength $group]} {fail "order {$order} has too few $symbol"}
+    }
+    return $result
+}
+
+# PMOS sources: every gate on pdiode, the Mf1 and Mf2 sources about XMB0
+set replica_sources [units XMB4 $replica_units $plvt 4 1 replica pdiode vin]
 set row_sources [concat \
     [list [dummy $plvt 4 1 vin]] \
-    [list [list XMB0 $plvt 4 1 pdiode pdiode vin]] \
     [list [list XMB3 $plvt 4 1 vcas pdiode vin]] \
-    [units XMB1 $mf1_units     $plvt 4 1 pc1 pdiode vin] \
-    [units XMB2 $mf2_units     $plvt 4 1 pc2 pdiode vin] \
-    [units XMB4 $replica_units $plvt 4 1 replica pdiode vin] \
+    [lrange $replica_sources 0 0] \
+    [interleave $amplifier_order [dict create \
+        A [units XMB1 $mf1_units $plvt 4 1 pc1 pdiode vin] \
+        B [units XMB2 $mf2_units $plvt 4 1 pc2 pdiode vin] \
+        D [list [list XMB0 $plvt 4 1 pdiode pdiode vin]]]] \
+    [lrange $replica_sources 1 end] \
     [list [list XMB5 $plvt 4 1 dref pdiode vin]] \
     [list [dummy $plvt 4 1 vin]]]
 
 # PMOS cascodes: every gate on pcc
 set row_cascodes [concat \
     [list [dummy $plvt 4 1 vin]] \
-    [units XMBC1 $mf1_units $plvt 4 1 n1   pcc pc1] \
-    [units XMBC2 $mf2_units $plvt 4 1 gate pcc pc2] \
+    [units XMBC1 $mf1_cascodes $plvt 4 1 n1   pcc pc1] \
+    [units XMBC2 $mf2_units    $plvt 4 1 gate pcc pc2] \
     [list [dummy $plvt 4 1 vin]]]
 
 set row_pmos_bias [list \
@@ -389,23 +470,47 @@ set row_nmos_bias [list \
 # NMOS cascodes: every gate on vcas
 set row_nmos_cascodes [concat \
     [list [dummy $nlvt 4 0.5 vss]] \
-    [units XMC1 $mf1_units $nlvt 4 0.5 n1   vcas d1] \
-    [units XMC2 $mf2_units $nlvt 4 0.5 gate vcas d2] \
+    [units XMC1 $mf1_cascodes $nlvt 4 0.5 n1   vcas d1] \
+    [units XMC2 $mf2_units    $nlvt 4 0.5 gate vcas d2] \
     [list [dummy $nlvt 4 0.5 vss]]]
 
+# Mf1 and Mf2 about Rd's diode, which runs at their current density
 set row_inputs [concat \
     [list [dummy $nsvt 2 0.15 vss]] \
-    [units XMF1 $mf1_units $nsvt 2 0.15 d1 ca_in vss] \
-    [units XMF2 $mf2_units $nsvt 2 0.15 d2 n1    vss] \
-    [list [list XMDR $nsvt 2 0.15 dref dref vss]] \
+    [interleave $amplifier_order [dict create \
+        A [units XMF1 $mf1_units $nsvt 2 0.15 d1 ca_in vss] \
+        B [units XMF2 $mf2_units $nsvt 2 0.15 d2 n1    vss] \
+        D [list [list XMDR $nsvt 2 0.15 dref dref vss]]]] \
     [list [dummy $nsvt 2 0.15 vss]]]
 
 set row_schedule [list \
     [list XMSH $nlvt 4 0.15 shunt sched_g ca_in] \
-    [list XRSH res $rsh_length shunt n1] \
-    [list XRD res $rd_length n1 dref] \
-    [list XMRR $nsvt 8 0.15 replica replica vss] \
+    [resistor XRSH shunt n1 1] \
+    [resistor XRD n1 dref 1] \
+    [list XMRR $nsvt 4 0.15 replica replica vss] \
     [list XMDG $nlvt 1 0.15 sched_g sched_g replica]]
+
+# Release path on the left, dip path on the right. Each replica diode sits
+# beside its stage device.
+set row_path_pmos [concat \
+    [list [list XRPU $plvt 2 0.5 gate rel_out rel_src]] \
+    [list [dummy $plvt 1 4 vin]] \
+    [interleave $path_order [dict create \
+        L [units XRL  $load_units $plvt 1 4 rel_out pdiode vin] \
+        F [units XRB1 $feed_units $plvt 1 4 rel_ref pdiode vin]]] \
+    [list [dummy $plvt 1 4 vin]] \
+    [list [list XDRP $psvt 4 0.5 dip_ref dip_ref vin]] \
+    [list [list XDA  $psvt 4 0.5 dip_out dip_in  vin]]]
+
+set row_path_nmos [concat \
+    [list [list XRRP $nsvt 4 0.5 rel_ref rel_ref vss]] \
+    [list [list XRA  $nsvt 4 0.5 rel_out rel_in  vss]] \
+    [list [dummy $nsvt 1 4 vss]] \
+    [interleave $path_order [dict create \
+        L [units XDL  $load_units $nsvt 1 4 dip_out ib_core vss] \
+        F [units XDB1 $feed_units $nsvt 1 4 dip_ref ib_core vss]]] \
+    [list [dummy $nsvt 1 4 vss]] \
+    [list [list XDPD $nlvt 1 0.5 gate dip_out dip_src]]]
 
 # ----------------------------------------------------------------------------
 # Top cell
@@ -417,20 +522,37 @@ snap internal
 # ----------------------------------------------------------------------------
 # Pass array with its sense devices
 # ----------------------------------------------------------------------------
-# 80 fingers of 10 um in one generated device. Sources and drains take three
-# metal2 straps each, gathered by ten 2 um metal3 straps into 10 um buses
-# above (vin) and below (vout), which sizes every path for 10 mA at 1 mA/um.
+# 80 fingers of 10 um in two generated halves of 40, with the three sense
+# devices in a column between them at the same length and orientation.
+# Sources and drains take three metal2 straps each, gathered by six 2 um
+# metal3 straps a half into 10 um buses above (vin) and below (vout), which
+# sizes every path for 10 mA at 1 mA/um.
 
-set pass_fingers  80
-set pass_x        0.0
-set pass_y        0.0
-set pass_half     [expr {$pass_fingers * 0.24}]
-set pass_ring_x   [expr {$pass_half + 0.655}]
-set pass_cell [magic::gencell_makecell sky130::$psvt w 10 l 0.18 nf $pass_fingers viagt 100]
-place $pass_cell $pass_x $pass_y
+set pass_fingers   80
+set half_fingers   [expr {$pass_fingers / 2}]
+set half_width     [expr {$half_fingers * 0.24}]
+set half_ring      [expr {$half_width + 0.655}]
+set straps_a_half  6
 
-# gate pads joined by bars round the device
-set gate_edge [expr {$pass_ring_x + 0.6}]
+set sense_geometry [mos_geometry $psvt 0.8 0.18]
+set sense_cell     [mos_cell $psvt 0.8 0.18]
+set sense_ring     [dict get $sense_geometry ring_x]
+set sense_pitch    [expr {2 * $sense_ring - 0.17}]
+set sense_half     [expr {$sense_pitch + $sense_ring}]
+
+# The rings stay 0.4 um apart, because the two cells' ring contacts do not
+# line up and would overlap.
+set half_x         [expr {$sense_half + 0.4 + $half_ring}]
+set array_half     [expr {$half_x + $half_width + 0.2}]
+set gate_edge      [expr {$half_x + $half_ring + 0.6}]
+
+set pass_cell [magic::gencell_makecell sky130::$psvt w 10 l 0.18 nf $half_fingers viagt 100]
+foreach side {-1 1} {
+    place $pass_cell [expr {$side * $half_x}] 0.0
+}
+rect nwell [expr {-$half_x}] -6.095 $half_x 6.095
+
+# gate pads joined by bars round both halves
 foreach side {-1 1} {
     set y [expr {$side * 5.32}]
     rect metal1 [expr {-$gate_edge - 0.4}] [expr {$y - 0.115}] [expr {$gate_edge + 0.4}] [expr {$y + 0.115}]
@@ -442,18 +564,21 @@ foreach side {-1 1} {
 
 # metal2 straps, vin on even ones
 set strap_nets {vin vout vin vout vin vout}
-for {set k 0} {$k < 6} {incr k} {
-    set y0 [expr {-4.95 + $k * 1.7}]
-    set y1 [expr {$y0 + 1.4}]
-    set strap_y0($k) $y0
-    set strap_y1($k) $y1
-    rect metal2 [expr {-$pass_half - 0.2}] $y0 [expr {$pass_half + 0.2}] $y1
-    for {set i 0} {$i <= $pass_fingers} {incr i} {
-        set net [expr {$i % 2 == 0 ? "vin" : "vout"}]
-        if {$net ne [lindex $strap_nets $k]} continue
-        set x [expr {($i - $pass_fingers / 2) * 0.48}]
-        rect metal1 [expr {$x - 0.18}] [expr {$y0 + 0.05}] [expr {$x + 0.18}] [expr {$y1 - 0.05}]
-        via_area via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+foreach side {-1 1} {
+    set xc [expr {$side * $half_x}]
+    for {set k 0} {$k < 6} {incr k} {
+        set y0 [expr {-4.95 + $k * 1.7}]
+        set y1 [expr {$y0 + 1.4}]
+        set strap_y0($k) $y0
+        set strap_y1($k) $y1
+        rect metal2 [expr {$xc - $half_width - 0.2}] $y0 [expr {$xc + $half_width + 0.2}] $y1
+        for {set i 0} {$i <= $half_fingers} {incr i} {
+            set net [expr {$i % 2 == 0 ? "vin" : "vout"}]
+            if {$net ne [lindex $strap_nets $k]} continue
+            set x [expr {$xc + ($i - $half_fingers / 2) * 0.48}]
+            rect metal1 [expr {$x - 0.18}] [expr {$y0 + 0.05}] [expr {$x + 0.18}] [expr {$y1 - 0.05}]
+            via_area via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+        }
     }
 }
 
@@ -461,41 +586,39 @@ for {set k 0} {$k < 6} {incr k} {
 set bus_width   10.0
 set vin_bus_y0  7.0
 set vout_bus_y1 -7.0
-set strap_pitch [expr {2 * ($pass_half + 0.2) / 10.0}]
+set strap_pitch [expr {2 * ($half_width + 0.2) / $straps_a_half}]
 set ring_strip_y [expr {5.0 + 0.915 - 0.085}]
-rect metal2 [expr {-$pass_half - 0.2}] [expr {$ring_strip_y - 0.18}] \
-            [expr {$pass_half + 0.2}]  [expr {$ring_strip_y + 0.18}]
-for {set k 0} {$k < 10} {incr k} {
-    set x0 [expr {-$pass_half - 0.2 + $k * $strap_pitch + 0.3}]
-    set x1 [expr {$x0 + 2.0}]
-    set net [expr {$k % 2 == 0 ? "vin" : "vout"}]
-    if {$net eq "vin"} {
-        rect metal3 $x0 -4.95 $x1 [expr {$vin_bus_y0 + 0.5}]
-        # nwell tie from the ring strip
-        for {set x [expr {$x0 + 0.4}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
-            via1 $x $ring_strip_y
+foreach side {-1 1} {
+    set left [expr {$side * $half_x - $half_width - 0.2}]
+    rect metal2 $left [expr {$ring_strip_y - 0.18}] \
+                [expr {$left + 2 * $half_width + 0.4}] [expr {$ring_strip_y + 0.18}]
+    for {set k 0} {$k < $straps_a_half} {incr k} {
+        set x0 [expr {$left + $k * $strap_pitch + ($strap_pitch - 2.0) / 2.0}]
+        set x1 [expr {$x0 + 2.0}]
+        set net [expr {$k % 2 == 0 ? "vin" : "vout"}]
+        if {$net eq "vin"} {
+            rect metal3 $x0 -4.95 $x1 [expr {$vin_bus_y0 + 0.5}]
+            # nwell tie from the ring strip
+            for {set x [expr {$x0 + 0.4}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
+                via1 $x $ring_strip_y
+            }
+            via_area via2 [expr {$x0 + 0.1}] [expr {$ring_strip_y - 0.14}] [expr {$x1 - 0.1}] [expr {$ring_strip_y + 0.14}]
+        } else {
+            rect metal3 $x0 [expr {$vout_bus_y1 - 0.5}] $x1 5.0
         }
-        via_area via2 [expr {$x0 + 0.1}] [expr {$ring_strip_y - 0.14}] [expr {$x1 - 0.1}] [expr {$ring_strip_y + 0.14}]
-    } else {
-        rect metal3 $x0 [expr {$vout_bus_y1 - 0.5}] $x1 5.0
-    }
-    for {set s 0} {$s < 6} {incr s} {
-        if {[lindex $strap_nets $s] ne $net} continue
-        via_area via2 [expr {$x0 + 0.1}] [expr {$strap_y0($s) + 0.1}] [expr {$x1 - 0.1}] [expr {$strap_y1($s) - 0.1}]
+        for {set s 0} {$s < 6} {incr s} {
+            if {[lindex $strap_nets $s] ne $net} continue
+            via_area via2 [expr {$x0 + 0.1}] [expr {$strap_y0($s) + 0.1}] [expr {$x1 - 0.1}] [expr {$strap_y1($s) - 0.1}]
+        }
     }
 }
 
-# sense devices at the right edge, in the pass device's well
-set sense_geometry [mos_geometry $psvt 0.8 0.18]
-set sense_cell [mos_cell $psvt 0.8 0.18]
-set sense_pitch [expr {2 * [dict get $sense_geometry ring_x] - 0.17}]
-set sense_x0 [expr {$gate_edge + 0.4 + 0.6 + [dict get $sense_geometry ring_x]}]
-rect nwell [expr {$pass_ring_x}] -1.5 [expr {$sense_x0}] 1.5
-set sense_units {{XMS load_sense -3.0} {XMG1 sched_d -3.8} {XMG2 sched_d -3.8}}
-set x $sense_x0
-foreach sense $sense_units {
-    lassign $sense name drain wire_y
-    place $sense_cell $x 0
+# sense devices, schedule replicas either side of the load_hi replica
+set bus_bottom [expr {$vout_bus_y1 - $bus_width}]
+array set sense_wire_y [list load_sense [expr {$bus_bottom - 0.6}] sched_d [expr {$bus_bottom - 1.4}]]
+set x [expr {-$sense_pitch}]
+foreach {name drain} {XMG1 sched_d XMS load_sense XMG2 sched_d} {
+    place $sense_cell $x 0.0
     rect metal1 [expr {$x - 0.145}] [expr {0.72 - 0.115}] [expr {$x + 0.145}] [expr {0.72 + 0.225}]
     set xs [expr {$x - 0.235}]
     set xd [expr {$x + 0.235}]
@@ -503,31 +626,31 @@ foreach sense $sense_units {
     rect metal2 [expr {$xs - 0.07}] 0.27 [expr {$xs + 0.07}] [expr {$vin_bus_y0 + 0.3}]
     via2 $xs [expr {$vin_bus_y0 + 0.3}]
     via1 $xd -0.27
-    rect metal2 [expr {$xd - 0.07}] $wire_y [expr {$xd + 0.07}] -0.27
-    via2 $xd $wire_y
-    trunk_point $drain [expr {$xd - 0.2}] $wire_y sd
+    rect metal2 [expr {$xd - 0.07}] $sense_wire_y($drain) [expr {$xd + 0.07}] -0.27
+    via2 $xd $sense_wire_y($drain)
+    trunk_point $drain [expr {$xd - 0.2}] $sense_wire_y($drain) sd
     set x [expr {$x + $sense_pitch}]
 }
-set sense_right [expr {$x - $sense_pitch + [dict get $sense_geometry ring_x]}]
 set sense_strip_y [expr {0.4 + 0.915 - 0.085}]
-rect metal1 [expr {$sense_x0 - [dict get $sense_geometry ring_x] + 0.11}] [expr {$sense_strip_y - 0.115}] \
-            [expr {$sense_right - 0.11}] [expr {$sense_strip_y + 0.115}]
+rect metal1 [expr {-$sense_half + 0.11}] [expr {$sense_strip_y - 0.115}] \
+            [expr {$sense_half - 0.11}] [expr {$sense_strip_y + 0.115}]
 
-# sense gates on one bar from the joiner
-rect metal1 [expr {$gate_edge + 0.2}] [expr {-0.72 - 0.115}] [expr {$sense_right + 0.5}] [expr {-0.72 + 0.115}]
-trunk_point gate [expr {$sense_right + 0.3}] -0.72 metal1
+# sense gates on one bar, dropped to the lower gate bar
+rect metal1 [expr {-$sense_pitch - 0.145}] [expr {-0.72 - 0.115}] [expr {$sense_pitch + 0.145}] [expr {-0.72 + 0.115}]
+rect metal1 -0.115 -5.32 0.115 -0.72
+trunk_point gate [expr {$gate_edge + 0.2}] 0.0 metal1
 
 # buses reach their trunks later
-trunk_point vin  [expr {-$pass_half - 0.2}] [expr {$vin_bus_y0 + $bus_width / 2.0}] bus
-trunk_point vout [expr {-$pass_half - 0.2}] [expr {$vout_bus_y1 - $bus_width / 2.0}] bus
+trunk_point vin  [expr {-$array_half}] [expr {$vin_bus_y0 + $bus_width / 2.0}] bus
+trunk_point vout [expr {-$array_half}] [expr {$vout_bus_y1 - $bus_width / 2.0}] bus
 
 # ----------------------------------------------------------------------------
 # Current amplifier rows
 # ----------------------------------------------------------------------------
 
-set row_x0 [expr {-$pass_half - 0.2}]
-set row_right $sense_right
-set y [expr {$vout_bus_y1 - $bus_width - 1.5}]
+set row_x0 [expr {-$array_half}]
+set row_right [expr {$gate_edge + 0.4}]
+set y [expr {$bus_bottom - 2.5}]
 foreach {units gap} [list \
         $row_pmos_bias 1 $row_nmos_bias 0 $row_sources 0 $row_cascodes 0 \
         $row_nmos_cascodes 0 $row_inputs 0 $row_schedule 1] {
@@ -539,37 +662,77 @@ array set spine_x [list \
     ca_in [expr {$row_x0 + 4.0}] d1 [expr {$row_x0 + 8.0}] \
     n1 [expr {$row_x0 + 11.5}] d2 [expr {$row_x0 + 18.0}]]
 
-# Rf in two series pieces, folded so that both ends come back to their
-# spines; netgen adds the lengths of series pieces.
-set rf_upper [expr {($rf_length + $spine_x(ca_in) - $spine_x(n1)) / 2.0}]
-set rf_lower [expr {$rf_length - $rf_upper}]
-set y [draw_row [list [list XRFa res $rf_upper n1 rf_mid]] \
-    [expr {$spine_x(n1) - 1.7325}] $y 1]
-set y [draw_row [list [list XRFb res $rf_lower ca_in rf_mid]] \
-    [expr {$spine_x(ca_in) - 1.7325}] $y 1]
-set spine_x(rf_mid) [expr {$spine_x(n1) + $rf_upper + 1.995}]
-set rows_bottom $y
+set y [draw_row [list [resistor XRF n1 ca_in 4]] $row_x0 $y 1]
 
 # ----------------------------------------------------------------------------
-# Cf below the rows
+# Sensing and coupling capacitors
+# ----------------------------------------------------------------------------
+# Each bottom plate is reached through the metal4 strip that the generator
+# draws along its right edge, where the plate's spine lands. The top plates
+# (cf_top) are joined on metal5 above the capacitors. Their via4 sits off the
+# plates, because Magic reads via4 over the plate's own via3 as a broken MIM
+# contact.
+
+set cap_top [expr {$y - 2.0}]
+set cap_bottom $cap_top
+set bar_y [expr {$cap_top + 1.0}]
+set plate_x {}
+set x_left ""
+foreach {name plate} {XCF ca_in XCRB rel_in XCDB dip_in} {
+    lassign $size($name) width length
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+    if {$x_left eq ""} {
+        set x [expr {$spine_x(ca_in) - $width / 2.0 - 0.67}]
+    } else {
+        set x [expr {$x_left + 1.5 + $width / 2.0 + 0.93}]
+        set spine_x($plate) [expr {$x + $width / 2.0 + 0.67}]
+    }
+    set y [expr {$cap_top - $length / 2.0 - 0.2}]
+    place $cell $x $y
+    set cap_x($name) $x
+    set cap_y($name) $y
+    set spine_ys($plate) [list $y]
+    set x_left [expr {$x + $width / 2.0 + 0.93}]
+    set cap_bottom [expr {min($cap_bottom, $y - $length / 2.0 - 0.2)}]
+
+    set top_x [expr {$x - 0.73}]
+    lappend plate_x $top_x
+    rect metal4 [expr {$top_x - 0.8}] [expr {$y + $length / 2.0 - 1.2}] [expr {$top_x + 0.8}] [expr {$bar_y + 0.8}]
+    via_area via4 [expr {$top_x - 0.6}] [expr {$bar_y - 0.6}] [expr {$top_x + 0.6}] [expr {$bar_y + 0.6}]
+}
+rect metal5 [expr {[lindex $plate_x 0] - 0.8}] [expr {$bar_y - 0.8}] \
+            [expr {[lindex $plate_x end] + 0.8}] [expr {$bar_y + 0.8}]
+
+# ----------------------------------------------------------------------------
+# Release and dip paths
 # ----------------------------------------------------------------------------
 
-set cf_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cf_side l $cf_side]
-set cf_half_y [expr {$cf_side / 2.0 + 0.2}]
-set cf_x [expr {$spine_x(ca_in) - $cf_side / 2.0 - 0.67}]
-set cf_y [expr {$rows_bottom - 2.0 - $cf_half_y}]
-place $cf_cell $cf_x $cf_y
+array set spine_x [list \
+    rel_src [expr {$row_x0 + 3.0}] rel_out [expr {$row_x0 + 5.0}] \
+    rel_ref [expr {$row_x0 + 7.0}] \
+    dip_src [expr {$spine_x(dip_in) - 5.7}] dip_ref [expr {$spine_x(dip_in) - 2.7}] \
+    dip_out [expr {$spine_x(dip_in) + 1.8}]]
+
+set y [expr {$cap_bottom - 2.0}]
+foreach {units gap} [list \
+        $row_path_pmos 0 $row_path_nmos 0 \
+        [list [resistor XRRB rel_ref rel_in 10]] 1 \
+        [list [resistor XRDB dip_ref dip_in 10 right]] 1 \
+        [list [resistor XRSU rel_src vin 4] [resistor XRSD dip_src vss 4 right]] 1] {
+    set y [draw_row $units $row_x0 $y $gap]
+}
 
 # ----------------------------------------------------------------------------
 # Spines
 # ----------------------------------------------------------------------------
-# Each local track runs from its terminals to its net's spine; the ca_in
-# spine ends on Cf's lower plate. Shunt lies in one row and has none.
+# Each local track runs from its terminals to its net's spine; the ca_in,
+# rel_in and dip_in spines end on their capacitors' lower plates. Shunt lies
+# in one row and has none.
 
-set spine_ys(ca_in) [list $cf_y]
 foreach track $local_tracks {
     lassign $track net xa xb y side
     if {![info exists spine_x($net)]} {
+        if {$side ne "sd"} {fail "$net has gate tracks but no spine"}
         rect metal3 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
         continue
     }
@@ -594,7 +757,9 @@ foreach net [array names spine_ys] {
 # ----------------------------------------------------------------------------
 # Trunks
 # ----------------------------------------------------------------------------
-# One metal4 trunk a net, right of everything, each track ended on it.
+# One metal4 trunk a net, right of everything, each track ended on it. The
+# gate trunk runs the full height between the supply trunks and is spaced
+# off them, because its coupling to them loads the fast loop.
 
 set right_edge $row_right
 foreach point $trunk_points {
@@ -603,12 +768,15 @@ foreach point $trunk_points {
 set trunk_nets {vin gate vss vout ib_core load_sense sched_d pdiode pcc
                 vcas pc1 pc2 shift sched_g replica dref}
 array set trunk_width {vin 2.0 vss 2.0}
+array set trunk_space {gate 2.0}
 set x [expr {$right_edge + 3.0}]
 foreach net $trunk_nets {
     set width [expr {[info exists trunk_width($net)] ? $trunk_width($net) : 0.6}]
+    set space [expr {[info exists trunk_space($net)] ? $trunk_space($net) : 0.5}]
+    set x [expr {$x + $space - 0.5}]
     set trunk_x($net) [expr {$x + $width / 2.0}]
     set trunk_half($net) [expr {$width / 2.0}]
-    set x [expr {$x + $width + 0.5}]
+    set x [expr {$x + $width + $space}]
 }
 set band_right $x
 
@@ -669,7 +837,7 @@ port_label vin        metal3 0.0 [expr {$vin_bus_y0 + $bus_width / 2.0}] 1
 port_label vss        metal4 $trunk_x(vss) [expr {$trunk_y0(vss) + 0.3}] 2
 port_label gate       metal4 $trunk_x(gate) [expr {$trunk_y1(gate) - 0.3}] 3
 port_label vout       metal3 0.0 [expr {$vout_bus_y1 - $bus_width / 2.0}] 4
-port_label cf_top     metal4 $cf_x $cf_y 5
+port_label cf_top     metal4 $cap_x(XCF) $cap_y(XCF) 5
 port_label ib_core    metal4 $trunk_x(ib_core) [expr {$trunk_y0(ib_core) + 0.3}] 6
 port_label load_sense metal4 $trunk_x(load_sense) [expr {$trunk_y1(load_sense) - 0.3}] 7
 
