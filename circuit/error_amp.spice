@@ -13,12 +13,9 @@
 * ---------------------------------------------------------------------------
 XMB1   ib_ea ib_ea vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail 15 uA, three units of 5 uA. gm_ea sets the outer loop's crossover,
-* which must stay a few times below the fast loop's. The core's dip path
-* carries the gate through a load ramp, which this tail alone would slew.
-XMT1   tail  ib_ea vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2   tail  ib_ea vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3   tail  ib_ea vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 20 uA, two units
+XMT1   tail  ib_ea vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2   tail  ib_ea vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 5 uA each into the PMOS bias diodes
 XMB2   pbias ib_ea vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,13 +27,13 @@ XMP0   pbias pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0
 XMP9   pcas  pcas  vin vin sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
-* Input pair, 7.5 uA each in weak inversion for about 0.22 mS
+* Input pair, 10 uA each in weak inversion for about 0.3 mS
 * ---------------------------------------------------------------------------
 XM1    fold_a vfb  tail vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 XM2    fold_b vref tail vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 
 * ---------------------------------------------------------------------------
-* Folding sources, four units (20 uA) a side
+* Folding sources, five units (25 uA) a side
 * ---------------------------------------------------------------------------
 * Each side must carry more than the whole tail, or a large error collapses
 * the folding node and hands the tail back to the wrong input.
@@ -44,13 +41,15 @@ XM3a   fold_a pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=
 XM3b   fold_a pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3c   fold_a pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3d   fold_a pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3e   fold_a pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4a   fold_b pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4b   fold_b pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4c   fold_b pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4d   fold_b pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4e   fold_b pbias vin vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
-* Cascodes and mirror, 12.5 uA a branch
+* Cascodes and mirror, 15 uA a branch
 * ---------------------------------------------------------------------------
 XM5    mir  pcas fold_a vin sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6    gate pcas fold_b vin sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,7 +64,7 @@ XM8    gate mir  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 p
 * A slow second stage in parallel with the folded cascode. Its DC
 * transconductance is about a hundred times gm_ea, so the current
 * amplifier's DC mismatch at the gate costs microvolts instead of
-* 5.7 mV per uA, and the loop gain at 1 kHz gains about 25 dB. Cs puts its
+* 3.6 mV per uA, and the loop gain at 1 kHz gains about 25 dB. Cs puts its
 * crossing with gm_ea near 100 kHz, far below the outer loop's crossover.
 XST    s_tail ib_ea  vss    vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 64 kohm keeps the pair's 0.6 pF off vfb above a few MHz

@@ -455,15 +455,15 @@ set row_cascodes [concat \
 
 set row_pmos_bias [list \
     [list XMPC $plvt 1 1.5 pcc pcc vin] \
-    [list XMLS $plvt 2 0.5 shift shift vout] \
-    [list XMCG $plvt 8 0.5 sched_g shift sched_d]]
+    [list XMLS $plvt 1 0.5 shift shift vout] \
+    [list XMCG $plvt 4 0.5 sched_g shift sched_d]]
 
 set row_nmos_bias [list \
     [dummy $nsvt 2 2 vss] \
     [list XMN1 $nsvt 2 2 ib_core ib_core vss] \
     [list XMN2 $nsvt 2 2 pdiode  ib_core vss] \
     [list XMN5 $nsvt 2 2 pcc     ib_core vss] \
-    [list XNLS $nsvt 2 2 shift   ib_core vss] \
+    [list XNLS $nsvt 1 2 shift   ib_core vss] \
     [dummy $nsvt 2 2 vss] \
     [list XMCB $nsvt 1 1 vcas vcas vss]]
 
@@ -493,7 +493,7 @@ set row_schedule [list \
 # Release path on the left, dip path on the right. Each replica diode sits
 # beside its stage device.
 set row_path_pmos [concat \
-    [list [list XRPU $plvt 2 0.5 gate rel_out rel_src]] \
+    [list [list XRPU $plvt 3 0.5 gate rel_out rel_src]] \
     [list [dummy $plvt 1 4 vin]] \
     [interleave $path_order [dict create \
         L [units XRL  $load_units $plvt 1 4 rel_out pdiode vin] \
