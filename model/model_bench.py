@@ -34,10 +34,11 @@ RAMP_TIME = 40e-9
 STEP_SIZES = (0.01, 0.03, 0.1, 0.3)
 STEP_TIME = 30e-9
 
-# gate step for the schedule lag, and the grid of q_sched tried on the model
+# gate step for the schedule lag, and the grid of q_sched tried on the model.
+# The ramp moves cf_top by under 25 mV, so that the dip path stays off.
 SCHEDULE_STEP = 30e-9
 SCHEDULE_STOP = 90e-9
-SCHEDULE_SLOPE = -1e6
+SCHEDULE_SLOPE = -2.5e5
 SCHEDULE_GRID = np.logspace(-15, -10.5, 19)
 
 # load pulse, with the load-step bench's edges and levels
