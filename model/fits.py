@@ -403,6 +403,265 @@ def fit_output_stage(input_current, drive, params, resistance):
 
 
 # ----------------------------------------------------------------------------
+# Release and dip paths
+# ----------------------------------------------------------------------------
+
+PATH_NAMES = ("tau", "v_dead", "rate", "v_early", "v_on", "r")
+
+# Slope factor of the paths' input devices in weak inversion, not fitted
+PATH_SLOPE = 1.5
+
+
+def coupled_voltage(time, level, tau):
+    """level less a copy of itself lagged by tau, which is what an RC coupling passes.
+
+    level is taken as linear between samples, and the record starts at rest.
+    """
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    interval = np.diff(time)
+    decay = np.exp(-interval / tau)
+    gain = np.diff(level) / interval * tau * (1 - decay)
+    voltage = np.zeros(time.size)
+    value = 0.0
+    for index, (fade, rise) in enumerate(zip(decay.tolist(), gain.tolist()), start=1):
+        value = value * fade + rise
+        voltage[index] = value
+    return voltage
+
+
+def _room(x):
+    return 0.5 * (1 + math.tanh((x - 0.1) / 0.03))
+
+
+def _room_slope(x):
+    return 0.5 / 0.03 / math.cosh(min(abs(x - 0.1) / 0.03, 300.0)) ** 2
+
+
+def _stage_net(y, gain, span, v_early):
+    return gain * _room(span - y) - _room(y) - y / v_early
+
+
+def path_rest(voltage, span, params, phi):
+    """Stage output that a steady coupled voltage holds, by bisection."""
+    gain = math.exp(min((voltage - params["v_dead"]) / (PATH_SLOPE * phi), 60.0))
+    low, high = 0.0, span
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if _stage_net(middle, gain, span, params["v_early"]) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def path_stage(time, voltage, span, params, phi):
+    """Output of a path's first stage against its coupled voltage, by backward Euler.
+
+    The output y is measured from the stage's rest rail. Its input device
+    carries exp((voltage - v_dead) / (n phi)) times the load's current, each
+    fades within 0.1 V of its rail, and the output conductance adds
+    y / v_early to the load. rate is the load's current over the node's
+    capacitance, in V/s. The record starts at rest.
+    """
+    width = PATH_SLOPE * phi
+    rate, v_dead, v_early = params["rate"], params["v_dead"], params["v_early"]
+    output = [path_rest(voltage[0], span, params, phi)]
+    times = np.asarray(time, dtype=float).tolist()
+    for index in range(1, len(times)):
+        step = (times[index] - times[index - 1]) * rate
+        gain = math.exp(min((voltage[index] - v_dead) / width, 60.0))
+        previous = y = output[-1]
+        low, high = 0.0, span
+        for _ in range(50):
+            error = y - previous - step * _stage_net(y, gain, span, v_early)
+            low, high = (low, y) if error > 0 else (y, high)
+            slope = 1 + step * (gain * _room_slope(span - y) + _room_slope(y) + 1 / v_early)
+            trial = y - error / slope
+            if not low < trial < high:
+                trial = 0.5 * (low + high)
+            if abs(trial - y) < 1e-7:
+                y = trial
+                break
+            y = trial
+        output.append(y)
+    return np.array(output)
+
+
+def path_drive(stage, params, phi):
+    """Current of a path's degenerated pull device with its gate at the stage output."""
+    width = PATH_SLOPE * phi
+    return width * softplus((np.asarray(stage, dtype=float) - params["v_on"]) / width) / params["r"]
+
+
+def path_current(time, level, span, params, phi, sign):
+    """Current into the gate from a path driven by cf_top at level, gate inside the rails.
+
+    sign is 1 for the release path, which pulls the gate up as cf_top rises,
+    and -1 for the dip path, which pulls it down as cf_top falls.
+    """
+    voltage = sign * coupled_voltage(time, level, params["tau"])
+    return sign * path_drive(path_stage(time, voltage, span, params, phi), params, phi)
+
+
+def path_admittance(frequency, span, params, phi):
+    """Small-signal current into the gate per volt at cf_top, of a path at rest.
+
+    Both paths give the same sign, since each moves the gate with cf_top.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    width = PATH_SLOPE * phi
+    y = path_rest(0.0, span, params, phi)
+    gain = math.exp(min(-params["v_dead"] / width, 60.0))
+    drive = gain / width * _room(span - y)
+    hold = _room_slope(y) + 1 / params["v_early"] + gain * _room_slope(span - y)
+    pull = sigmoid((y - params["v_on"]) / width) / params["r"]
+    return s * params["tau"] / (1 + s * params["tau"]) * drive / (s / params["rate"] + hold) * pull
+
+
+def path_increment(time, level, span, params, phi, sign):
+    """path_current less its value at the start of the record."""
+    current = path_current(time, level, span, params, phi, sign)
+    return current - current[0]
+
+
+def fit_path(time, level, current, used, edges, span, phi, sign, start):
+    """tau, v_dead, rate, v_early, v_on and r of one path from a cf_top record.
+
+    time, level and current are the record of cf_top and of the gate current
+    less its rest value and less the other path's share, and used marks the
+    samples that take part (the caller leaves out the current amplifier's
+    transients). Samples where the current has the other path's sign are left
+    out too. Each interval between the edges of cf_top is weighed by its own
+    largest current, so that small pulses, which show the path's gain at
+    rest, count as much as large ones. A path may conduct at rest, so the law
+    is compared less its own rest current. start holds the starting law.
+    """
+    time, level, current = (np.asarray(a, dtype=float) for a in (time, level, current))
+    used = np.asarray(used, dtype=bool)
+    full = float(np.max(sign * current[used], initial=0.0))
+    if full < 1e-7:
+        raise MeasurementError("the gate current never shows the "
+                               + ("release" if sign > 0 else "dip") + " path")
+    own = used & (sign * current > -0.02 * full)
+    interval = np.searchsorted(np.asarray(edges, dtype=float), time)
+    scale = np.full(time.size, 1e-2 * full)
+    for index in np.unique(interval[own]):
+        inside = own & (interval == index)
+        scale[inside] = max(float(np.max(np.abs(current[inside]))), 1e-2 * full)
+
+    # v_on is held inside the stage's swing. Below the rest output the drive
+    # is linear in the output and v_on no longer shows.
+    def unpack(p):
+        values = np.exp(p)
+        values[4] = span * sigmoid(p[4])
+        return dict(zip(PATH_NAMES, values))
+
+    def residual(p):
+        return ((path_increment(time, level, span, unpack(p), phi, sign) - current) / scale)[own]
+
+    initial = np.log([max(start[key], 1e-12) for key in PATH_NAMES])
+    share = min(max(start["v_on"] / span, 1e-6), 1 - 1e-6)
+    initial[4] = math.log(share / (1 - share))
+    p, _ = levenberg_marquardt(residual, initial, iterations=80)
+    params = {key: float(value) for key, value in unpack(p).items()}
+    if not all(math.isfinite(value) for value in params.values()):
+        raise MeasurementError("the path fit did not converge")
+    return params
+
+
+def fit_paths(time, level, current, used, edges, span, phi, tau):
+    """Laws of the release (key 1) and dip (key -1) paths from a cf_top record.
+
+    The arguments are those of fit_path, with the gate current of both paths
+    and tau the starting guess of the couplings' time constant. A path that
+    conducts at rest answers small pulses of either sign, so each path is
+    fitted to the current less the other's law, the release path twice.
+    """
+    time, level, current = (np.asarray(a, dtype=float) for a in (time, level, current))
+    used = np.asarray(used, dtype=bool)
+    if not time.size == level.size == current.size == used.size or time.size < 20:
+        raise MeasurementError("a path record needs twenty or more samples of equal length")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(current))):
+        raise MeasurementError("a path record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("a path record's time does not increase")
+
+    # The stage's load carries 1.5 times the input device's rest current.
+    laws = {}
+    for sign in (1, -1):
+        full = max(float(np.max(sign * current[used], initial=0.0)), 1e-7)
+        laws[sign] = dict(tau=tau, v_dead=PATH_SLOPE * phi * math.log(1.5), rate=1e8,
+                          v_early=2.0, v_on=0.4, r=(span - 0.5) / full)
+    shares = {1: np.zeros(time.size), -1: np.zeros(time.size)}
+    for sign in (1, -1, 1):
+        laws[sign] = fit_path(time, level, current - shares[-sign], used, edges, span, phi,
+                              sign, laws[sign])
+        shares[sign] = path_increment(time, level, span, laws[sign], phi, sign)
+    return laws
+
+
+def coupling_time(frequency, admittance):
+    """Starting guess of the couplings' time constant from the admittance at cf_top.
+
+    The capacitance falls from Cf plus the couplings at low frequency to Cf
+    alone, and the time constant is taken where it is halfway.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    capacitance = np.asarray(admittance, dtype=complex).imag / (2 * np.pi * frequency)
+    if frequency.size < 10 or not np.all(np.isfinite(capacitance)):
+        raise MeasurementError("the coupling's time constant needs ten or more finite points")
+    high, low = float(np.min(capacitance)), float(capacitance[0])
+    if not low > 1.05 * high > 0:
+        raise MeasurementError("the admittance at cf_top shows no coupling")
+    corner = frequency[np.argmin(np.abs(capacitance - 0.5 * (low + high)))]
+    return 1 / (2 * math.pi * corner)
+
+
+def coupling_admittance(frequency, capacitances, taus):
+    """Admittance at cf_top of the paths' RC couplings."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return sum(s * c / (1 + s * tau) for c, tau in zip(capacitances, taus))
+
+
+def fit_coupling(frequency, admittance, taus):
+    """Cf and the release and dip couplings (taus in that order) from the admittance at cf_top.
+
+    Below a few MHz the current amplifier's input is a virtual ground, so Cf
+    is a plain capacitance beside the couplings, and the fit is linear. A
+    coupling whose share comes out negative is dropped and the rest refitted,
+    because two time constants close together leave the split between the
+    paths loosely determined while their total is not. Where the two cannot
+    be told apart at all, the least-norm answer shares the total equally.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size != admittance.size or frequency.size < 10:
+        raise MeasurementError("the coupling fit needs ten or more points of admittance")
+    if not np.all(np.isfinite(admittance)):
+        raise MeasurementError("an admittance value is not finite")
+    s = 2j * np.pi * frequency
+    columns = [s] + [s / (1 + s * tau) for tau in taus]
+    basis = np.vstack([np.column_stack([c.real for c in columns]),
+                       np.column_stack([c.imag for c in columns])])
+    target = np.concatenate([admittance.real, admittance.imag])
+    norms = np.linalg.norm(basis, axis=0)
+
+    best = None
+    for kept in ([0, 1, 2], [0, 1], [0, 2]):
+        values, *_ = np.linalg.lstsq(basis[:, kept] / norms[kept], target, rcond=1e-3)
+        values = values / norms[kept]
+        cost = float(np.sum((basis[:, kept] @ values - target) ** 2))
+        if np.all(np.isfinite(values)) and np.all(values > 0) and (best is None or cost < best[1]):
+            full = np.zeros(3)
+            full[kept] = values
+            best = (full, cost)
+    if best is None:
+        raise MeasurementError("the coupling fit gives no positive capacitances")
+    return float(best[0][0]), [float(value) for value in best[0][1:]]
+
+
+# ----------------------------------------------------------------------------
 # Error amplifier
 # ----------------------------------------------------------------------------
 

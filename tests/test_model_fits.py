@@ -175,6 +175,122 @@ def test_output_stage_fit_needs_both_signs():
 
 
 # ----------------------------------------------------------------------------
+# Release and dip paths
+# ----------------------------------------------------------------------------
+
+KNOWN_RELEASE = {"tau": 3.2e-7, "v_dead": 0.009, "rate": 9e7, "v_early": 3.5, "v_on": 0.25,
+                 "r": 115e3}
+KNOWN_DIP = {"tau": 2.8e-7, "v_dead": 0.012, "rate": 1.1e8, "v_early": 1.5, "v_on": 0.75,
+             "r": 58e3}
+
+
+def pulse_record(sizes=(0.005, 0.02, 0.04, 0.1), hold=0.8e-6, start=50e-9):
+    """cf_top pulses as the model bench applies them, sampled finely after each edge."""
+    edges = start + hold * np.arange(4 * len(sizes))
+    levels = [1.5 + step for size in sizes for step in (size, 0.0, -size, 0.0)]
+    time = np.unique(np.concatenate(
+        [np.arange(0, edges[-1] + hold, 5e-9)]
+        + [edge + np.arange(0, 60e-9, 0.5e-9) for edge in edges]
+        + [edges + 1e-9]))
+    level = np.full(time.size, 1.5)
+    for edge, value in zip(edges, levels):
+        previous = level[np.searchsorted(time, edge) - 1]
+        level = np.where(time >= edge + 1e-9, value,
+                         np.where(time > edge, previous + (value - previous) * (time - edge) / 1e-9,
+                                  level))
+    return time, level, edges
+
+
+def test_coupled_voltage_of_a_step_decays_with_tau():
+    time = np.concatenate([[0.0], np.linspace(1e-12, 2e-6, 4001)])
+    level = np.where(time > 0, 0.1, 0.0)
+    voltage = fits.coupled_voltage(time, level, 0.3e-6)
+    late = time > 10e-9
+    assert voltage[late] == pytest.approx(0.1 * np.exp(-time[late] / 0.3e-6), rel=1e-3)
+
+
+def test_path_rests_near_its_rail_and_swings_on_a_large_pulse():
+    rest = fits.path_rest(0.0, 1.8, KNOWN_DIP, PHI)
+    assert 0.1 < rest < 0.15
+    time = np.linspace(0, 1e-6, 2001)
+    level = 1.5 - np.where(time > 10e-9, 0.1, 0.0)
+    current = fits.path_current(time, level, 1.8, KNOWN_DIP, PHI, -1)
+    assert current[0] > -1e-9
+    # about (1.8 - 0.1 - v_on) / r once the stage has swung, and off again at the end
+    assert np.min(current) == pytest.approx(-(1.8 - 0.1 - 0.75) / 58e3, rel=0.1)
+    assert current[-1] == pytest.approx(current[0], abs=1e-9)
+
+
+def test_path_admittance_is_the_small_signal_of_the_law():
+    params = dict(KNOWN_RELEASE, v_dead=-0.005, v_on=0.15)
+    for frequency in (1e6, 1e7):
+        time = np.linspace(0, 30 / frequency, 30 * 400 + 1)
+        level = 1.5 + 1e-4 * np.sin(2 * np.pi * frequency * time)
+        current = fits.path_current(time, level, 1.8, params, PHI, 1)
+        late = time > 15 / frequency
+        wave = current[late] - np.mean(current[late])
+        phase = 2 * np.pi * frequency * time[late]
+        response = 2 * np.mean(wave * np.sin(phase)) + 2j * np.mean(wave * np.cos(phase))
+        expected = fits.path_admittance([frequency], 1.8, params, PHI)[0]
+        assert abs(response / 1e-4 / expected - 1) < 0.02
+
+
+def test_path_fit_recovers_both_laws():
+    time, level, edges = pulse_record(sizes=(0.02, 0.1), hold=0.6e-6)
+    current = (fits.path_increment(time, level, 1.8, KNOWN_RELEASE, PHI, 1)
+               + fits.path_increment(time, level, 1.8, KNOWN_DIP, PHI, -1))
+    used = np.ones(time.size, dtype=bool)
+    for edge in edges:
+        used &= (time < edge) | (time > edge + 15e-9)
+    laws = fits.fit_paths(time, level, current, used, edges, 1.8, PHI, 0.3e-6)
+    for sign, known in ((1, KNOWN_RELEASE), (-1, KNOWN_DIP)):
+        assert laws[sign]["tau"] == pytest.approx(known["tau"], rel=0.02)
+        assert laws[sign]["v_dead"] == pytest.approx(known["v_dead"], abs=2e-3)
+        fitted = fits.path_increment(time, level, 1.8, laws[sign], PHI, sign)
+        own = fits.path_increment(time, level, 1.8, known, PHI, sign)
+        assert np.max(np.abs(fitted - own)) < 0.05 * np.max(np.abs(own))
+
+
+def test_path_fit_rejects_a_record_without_paths_or_with_a_bad_value():
+    time, level, edges = pulse_record(sizes=(0.02,))
+    used = np.ones(time.size, dtype=bool)
+    with pytest.raises(MeasurementError, match="never shows"):
+        fits.fit_paths(time, level, np.zeros(time.size), used, edges, 1.8, PHI, 0.3e-6)
+    current = fits.path_increment(time, level, 1.8, KNOWN_RELEASE, PHI, 1)
+    current[100] = math.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        fits.fit_paths(time, level, current, used, edges, 1.8, PHI, 0.3e-6)
+
+
+def test_coupling_fit_recovers_cf_and_both_couplings():
+    frequency = np.geomspace(10, 2e6, 121)
+    admittance = (2j * np.pi * frequency * 0.41e-12
+                  + fits.coupling_admittance(frequency, [0.3e-12, 0.6e-12], [0.2e-6, 0.5e-6]))
+    cf, couplings = fits.fit_coupling(frequency, admittance, [0.2e-6, 0.5e-6])
+    assert cf == pytest.approx(0.41e-12, rel=1e-3)
+    assert couplings == pytest.approx([0.3e-12, 0.6e-12], rel=1e-3)
+    assert fits.coupling_time(frequency, admittance) == pytest.approx(0.35e-6, rel=0.5)
+
+
+def test_coupling_fit_shares_what_it_cannot_tell_apart():
+    frequency = np.geomspace(10, 2e6, 121)
+    admittance = (2j * np.pi * frequency * 0.41e-12
+                  + fits.coupling_admittance(frequency, [1.0e-12], [0.3e-6]))
+    cf, couplings = fits.fit_coupling(frequency, admittance, [0.3e-6, 0.3e-6])
+    assert cf == pytest.approx(0.41e-12, rel=1e-3)
+    assert couplings == pytest.approx([0.5e-12, 0.5e-12], rel=1e-3)
+
+
+def test_coupling_fit_rejects_an_admittance_without_coupling():
+    frequency = np.geomspace(10, 2e6, 121)
+    admittance = 2j * np.pi * frequency * 0.41e-12
+    with pytest.raises(MeasurementError, match="no coupling"):
+        fits.coupling_time(frequency, admittance)
+    with pytest.raises(MeasurementError, match="not finite"):
+        fits.fit_coupling(frequency, np.where(frequency > 1e5, math.nan, admittance), [0.3e-6, 0.3e-6])
+
+
+# ----------------------------------------------------------------------------
 # Error amplifier and outputs on the gate
 # ----------------------------------------------------------------------------
 
