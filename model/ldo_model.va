@@ -16,7 +16,8 @@
                              + 0.5 * sqrt((i) * (i) + 1e-18) * ((up) - (down)))
 
 // ----------------------------------------------------------------------------
-// Core: pass device, gate capacitance, current amplifier and Cf
+// Core: pass device, gate capacitance, current amplifier, Cf and the release
+// and dip paths
 // ----------------------------------------------------------------------------
 // The pass device follows the EKV interpolation from weak inversion to
 // triode, with mobility reduction. Channel-length modulation takes |vsd|,
@@ -33,6 +34,17 @@
 // n_sh * Vt that ca falls below its rest level vq. n_sh is the slope factor
 // of the kit's LVT NMOS, not a fitted value.
 //
+// The release and dip paths are mirror images. Each has an RC coupling from
+// cf_top (time constant tau, capacitance c) whose coupled voltage v is held
+// on xr or xd, zero at rest. v drives a common-source stage, whose output y
+// (yr, yd, in volts from its rest rail) is slewed at rate by the input
+// device's current, exp((v - v_dead) / (n_path * Vt)) times the load's,
+// against the load's own. Each fades within 0.1 V of its rail, so the output
+// rests near its rail, and the output conductance adds y / v_early to the
+// load. The output drives the gate through a source-degenerated device,
+// (y - v_on) / r above its threshold. n_path is the slope factor of the
+// paths' input devices, not a fitted value.
+//
 // The gate drives keep their currents only inside the rails, so that no
 // operating point can put the gate outside them, and the cascoded sources
 // on the gate fade near vin (i_knee, v_knee).
@@ -40,7 +52,7 @@
 module ldo_core_model(vin, vss, gate, vout, cf_top);
     inout vin, vss, gate, vout, cf_top;
     electrical vin, vss, gate, vout, cf_top;
-    electrical ca, n1, x1, x2, xs;
+    electrical ca, n1, x1, x2, xs, xr, xd, yr, yd;
 
     // pass device
     parameter real is      = 1e-3   from (0:inf);
@@ -81,8 +93,27 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
     parameter real inv     = 0        from (-20:20);
     parameter real idn_max = 1e-3     from (0:inf);
 
+    // release path
+    parameter real tau_rel     = 0.3e-6 from (0:inf);
+    parameter real c_rel       = 0      from [0:inf);
+    parameter real v_dead_rel  = 0.02;
+    parameter real rate_rel    = 1e8    from (0:inf);
+    parameter real v_early_rel = 2      from (0:inf);
+    parameter real v_on_rel    = 0.4;
+    parameter real r_rel       = 1e9    from (0:inf);
+
+    // dip path
+    parameter real tau_dip     = 0.3e-6 from (0:inf);
+    parameter real c_dip       = 0      from [0:inf);
+    parameter real v_dead_dip  = 0.02;
+    parameter real rate_dip    = 1e8    from (0:inf);
+    parameter real v_early_dip = 2      from (0:inf);
+    parameter real v_on_dip    = 0.4;
+    parameter real r_dip       = 1e9    from (0:inf);
+    parameter real n_path      = 1.5    from (0:inf);
+
     real vsg, vsd, phi, uf, ur, veff, i_pass, i_sense, i_sched, g_fb, vslope, vn, i_mf2;
-    real up, down;
+    real up, down, span, width, v_rel, v_dip, i_rel, i_dip;
 
     analog begin
         phi = $vt;
@@ -131,6 +162,26 @@ module ldo_core_model(vin, vss, gate, vout, cf_top);
         up     = `HEADROOM(V(vin, gate));
         down   = `HEADROOM(V(gate, vss));
         I(vss, gate) <+ ib2 * up - i_mf2 * down;
+
+        // release and dip couplings
+        I(xr) <+ V(xr) + tau_rel * ddt(V(xr) - V(cf_top, vss));
+        I(xd) <+ V(xd) + tau_dip * ddt(V(xd) - V(cf_top, vss));
+        I(cf_top, vss) <+ c_rel * ddt(V(cf_top, vss) - V(xr)) + c_dip * ddt(V(cf_top, vss) - V(xd));
+        v_rel = V(xr);
+        v_dip = -V(xd);
+
+        // release and dip stages
+        span  = V(vin, vss);
+        width = n_path * phi;
+        I(yr) <+ ddt(V(yr)) / rate_rel + `HEADROOM(V(yr)) + V(yr) / v_early_rel
+                 - limexp((v_rel - v_dead_rel) / width) * `HEADROOM(span - V(yr));
+        I(yd) <+ ddt(V(yd)) / rate_dip + `HEADROOM(V(yd)) + V(yd) / v_early_dip
+                 - limexp((v_dip - v_dead_dip) / width) * `HEADROOM(span - V(yd));
+
+        // release pull-up and dip pull-down
+        i_rel = width * `SOFTPLUS((V(yr) - v_on_rel) / width) / r_rel;
+        i_dip = width * `SOFTPLUS((V(yd) - v_on_dip) / width) / r_dip;
+        I(vss, gate) <+ i_rel * up - i_dip * down;
     end
 endmodule
 

@@ -34,6 +34,13 @@ RAMP_TIME = 40e-9
 STEP_SIZES = (0.01, 0.03, 0.1, 0.3)
 STEP_TIME = 30e-9
 
+# cf_top pulses into the core at light load for the release and dip paths:
+# each size up, back, down and back. The current amplifier's transient after
+# each edge is left out of the fit.
+PATH_SIZES = (0.005, 0.02, 0.04, 0.1)
+PATH_HOLD = 0.8e-6
+PATH_SETTLE = 15e-9
+
 # gate step for the schedule lag, and the grid of q_sched tried on the model.
 # The ramp moves cf_top by under 25 mV, so that the dip path stays off.
 SCHEDULE_STEP = 30e-9
@@ -190,6 +197,30 @@ def step_wave(vref, start=100e-9):
     return points, windows, time
 
 
+def path_wave(start=50e-9):
+    """cf_top: each size up, back, down and back, held PATH_HOLD, with 1 ns edges."""
+    points, time, edges = [(0.0, VOUT)], start, []
+    for size in PATH_SIZES:
+        for level in (VOUT + size, VOUT, VOUT - size, VOUT):
+            points += [(time, points[-1][1]), (time + 1e-9, level)]
+            edges.append(time)
+            time += PATH_HOLD
+    return points, edges, time
+
+
+def thin(time, edges, near=60e-9, fine=0.5e-9, coarse=5e-9):
+    """Indices of samples at least fine apart within near of an edge, coarse elsewhere."""
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    close = np.any((time[:, None] >= edges - 2e-9) & (time[:, None] <= edges + near), axis=1)
+    kept, last = [0], time[0]
+    for index in range(1, time.size):
+        if time[index] - last >= (fine if close[index] else coarse):
+            kept.append(index)
+            last = time[index]
+    return np.array(kept)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
@@ -214,6 +245,22 @@ def tran_deck(environment, gate, vref):
         CONTROL_HEAD,
         f"tran 0.25n {stop * 1e9:.0f}n",
         "wrdata drive.txt i(vgr) i(vcr) i(voe)",
+        ".endc", ".end", ""])
+
+
+def path_deck(environment, gate):
+    points, _, stop = path_wave()
+    return "\n".join([
+        header("model characterisation, release and dip paths", environment),
+        "vvin vin 0 {vdd}",
+        bias_fixture("p"),
+        f"vgp gp 0 {gate:.5f}",
+        f"vop op 0 {VOUT}",
+        f"vcp cp 0 {pwl(points)}",
+        "xcorep vin 0 gp op cp ibc_p sense_p ldo_core",
+        CONTROL_HEAD,
+        f"tran 1n {stop * 1e9:.0f}n",
+        "wrdata paths.txt i(vgp)",
         ".endc", ".end", ""])
 
 
@@ -389,6 +436,35 @@ def plateau(time, values, start, stop, share=0.25):
     return float(np.mean(values[inside]))
 
 
+def characterise_paths(folder, frequency, admittance, span, phi):
+    """Card entries of the release and dip paths, their laws by sign, and the
+    fits' errors, from the pulse run and the admittance at cf_top."""
+    time, (gate_current,) = read_columns(folder / "paths.txt", 1)
+    points, edges, _ = path_wave()
+    kept = thin(time, edges)
+    time, gate_current = time[kept], gate_current[kept]
+    level = np.interp(time, *np.array(points).T)
+    rest = plateau(time, gate_current, 0, edges[0], share=0.5)
+    used = np.ones(time.size, dtype=bool)
+    for edge in edges:
+        used &= (time < edge) | (time > edge + PATH_SETTLE)
+
+    band = frequency < 2e6
+    tau = fits.coupling_time(frequency[band], admittance[band])
+    laws = fits.fit_paths(time, level, gate_current - rest, used, edges, span, phi, tau)
+    model = sum(fits.path_increment(time, level, span, law, phi, sign) for sign, law in laws.items())
+    entries, errors = {}, {}
+    for suffix, sign in (("rel", 1), ("dip", -1)):
+        own = used & (sign * (gate_current - rest) > 0)
+        full = float(np.max(np.abs(gate_current[own] - rest)))
+        errors[f"{suffix}_fit_error"] = float(
+            np.sqrt(np.mean((model - gate_current + rest)[own] ** 2)) / full)
+        entries.update({f"{key}_{suffix}": value for key, value in laws[sign].items()})
+    _, (entries["c_rel"], entries["c_dip"]) = fits.fit_coupling(
+        frequency[band], admittance[band], [entries["tau_rel"], entries["tau_dip"]])
+    return entries, laws, errors
+
+
 def characterise(folder, environment):
     vdd = environment["vdd"]
     vref = environment["vref"]
@@ -419,8 +495,19 @@ def characterise(folder, environment):
     run_deck(folder, "model_ac", ac_deck(environment, gates, ratio))
     cores = len(LOADS)
     frequency, vectors = read_columns(folder / "ac_cf.txt", 2 * cores + 2, complex_values=True)
-    gains = np.array([-vectors[2 * k] / vectors[2 * k + 1] for k in range(cores)])
     admittances = np.array([-vectors[2 * k + 1] for k in range(cores)])
+
+    # Release and dip paths at light load
+    run_deck(folder, "model_paths", path_deck(environment, gates[0]))
+    paths, path_laws, path_errors = characterise_paths(folder, frequency, admittances[0], vdd, phi)
+
+    # The current amplifier sees only what passes Cf, and drives the gate
+    # beside the paths
+    coupling = fits.coupling_admittance(frequency, [paths["c_rel"], paths["c_dip"]],
+                                        [paths["tau_rel"], paths["tau_dip"]])
+    admittances = admittances - coupling
+    bypass = sum(fits.path_admittance(frequency, vdd, law, phi) for law in path_laws.values())
+    gains = np.array([(vectors[2 * k] - bypass) / admittances[k] for k in range(cores)])
     band = (frequency > 1e6) & (frequency < 1e9)
     amplifier, resistances, amplifier_error = fits.fit_current_amplifier(
         frequency[band], gains[:, band], admittances[:, band])
@@ -446,12 +533,15 @@ def characterise(folder, environment):
     # Large signal: current amplifier at light load, error amplifier limits
     run_deck(folder, "model_drive", tran_deck(environment, gates[0], vref))
     time, (gate_current, cf_current, ea_current) = read_columns(folder / "drive.txt", 3)
-    _, ramp_windows, _ = ramp_wave()
+    ramps, ramp_windows, _ = ramp_wave()
+    level = np.interp(time, *np.array(ramps).T)
+    amplifier_drive = gate_current - sum(fits.path_current(time, level, vdd, law, phi, sign)
+                                         for sign, law in path_laws.items())
     inputs, drives = [], []
     for start, stop in ramp_windows:
-        before = plateau(time, gate_current, start - RAMP_TIME, start)
+        before = plateau(time, amplifier_drive, start - RAMP_TIME, start)
         inputs.append(plateau(time, -cf_current, start, stop))
-        drives.append(plateau(time, gate_current, start, stop) - before)
+        drives.append(plateau(time, amplifier_drive, start, stop) - before)
     stage = fits.fit_output_stage(np.array(inputs), np.array(drives), amplifier, resistances[0])
 
     _, step_windows, _ = step_wave(vref)
@@ -471,6 +561,7 @@ def characterise(folder, environment):
     core.update(amplifier)
     core.update(schedule)
     core.update(stage)
+    core.update(paths)
 
     # Schedule lag: a gate step from 0.1 to 1 mA, on the transistors and on
     # the model over a grid of q_sched
@@ -490,7 +581,7 @@ def characterise(folder, environment):
              "divider": {"r_top": (1 - ratio) * divider_total, "r_bot": ratio * divider_total,
                          "c_ff": c_ff},
              "cout": {"c": cout}}
-    extra = {"amplifier_fit_error": amplifier_error,
+    extra = {"amplifier_fit_error": amplifier_error, **path_errors,
              **{f"gain_{load * 1e3:g}ma": float(abs(gains[k, 0])) for k, load in enumerate(LOADS)},
              **{f"rfb_{load * 1e3:g}ma": float(r) for load, r in zip(LOADS, resistances)},
              **{f"vsg_{load * 1e3:g}ma": v for load, v in zip(LOADS, vsg_loads)}}

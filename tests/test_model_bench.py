@@ -142,6 +142,42 @@ def test_steps_alternate_about_the_reference():
         assert np.interp(start - 5e-9, time, level) == pytest.approx(1.2)
 
 
+def test_path_pulses_go_up_back_down_and_back():
+    points, edges, stop = model_bench.path_wave()
+    time, level = np.array(points).T
+    assert len(edges) == 4 * len(model_bench.PATH_SIZES)
+    for index, edge in enumerate(edges):
+        size = model_bench.PATH_SIZES[index // 4]
+        expected = model_bench.VOUT + (size, 0.0, -size, 0.0)[index % 4]
+        assert np.interp(edge + 0.5 * model_bench.PATH_HOLD, time, level) == pytest.approx(expected)
+    assert stop == pytest.approx(edges[-1] + model_bench.PATH_HOLD)
+
+
+def test_thinning_keeps_fine_samples_only_near_edges():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    kept = time[model_bench.thin(time, [200e-9])]
+    near = (kept >= 198e-9) & (kept <= 260e-9)
+    assert np.diff(kept[near]).max() < 0.61e-9
+    assert np.diff(kept[kept > 300e-9]).min() > 4.99e-9
+    assert kept[0] == 0
+
+
+def test_garbled_or_pathless_path_record_fails(tmp_path):
+    points, edges, stop = model_bench.path_wave()
+    time = np.arange(0, stop, 1e-9)
+    write_wrdata(tmp_path / "paths.txt", time, 1e-6 + 0 * time)
+    frequency = np.geomspace(10, 1e9, 161)
+    admittance = (2j * np.pi * frequency * 0.4e-12
+                  + fits.coupling_admittance(frequency, [1e-12], [0.3e-6]))
+    with pytest.raises(MeasurementError, match="never shows"):
+        model_bench.characterise_paths(tmp_path, frequency, admittance, 1.8, fits.thermal_voltage(27))
+    lines = (tmp_path / "paths.txt").read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    (tmp_path / "paths.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a line of numbers"):
+        model_bench.characterise_paths(tmp_path, frequency, admittance, 1.8, fits.thermal_voltage(27))
+
+
 def test_wire_loads_come_from_the_loop():
     loads = model_bench.wire_loads(ROOT / "circuit" / "ldo_top.spice")
     nodes = {line.split()[1] for line in loads}
@@ -216,3 +252,77 @@ def test_verilog_a_core_follows_the_fitted_laws(tmp_path):
     model_gain, model_admittance = fits.amplifier_response(frequency, CORE_CARD, resistance)
     assert np.abs(gain / model_gain - 1).max() < 1e-3
     assert np.abs(admittance / model_admittance - 1).max() < 1e-3
+
+
+PATH_CARD = {"tau_rel": 0.3e-6, "c_rel": 0.5e-12, "v_dead_rel": 0.005, "rate_rel": 9e7,
+             "v_early_rel": 3.0, "v_on_rel": 0.15, "r_rel": 115e3,
+             "tau_dip": 0.25e-6, "c_dip": 0.4e-12, "v_dead_dip": 0.012, "rate_dip": 1.1e8,
+             "v_early_dip": 1.5, "v_on_dip": 0.75, "r_dip": 58e3}
+
+
+def path_laws(card):
+    return {sign: {key: card[f"{key}_{suffix}"] for key in fits.PATH_NAMES}
+            for sign, suffix in ((1, "rel"), (-1, "dip"))}
+
+
+def test_verilog_a_paths_follow_the_fitted_laws(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is needed for this test"
+    osdi = tmp_path / "ldo_model.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "ldo_model.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # the second core has next to no Cf, so its gate current is the paths' alone
+    alone = dict(CORE_CARD, **PATH_CARD, cf=1e-18)
+    pulses = model_bench.pwl([(0, 1.5), (50e-9, 1.5), (51e-9, 1.55), (650e-9, 1.55),
+                              (651e-9, 1.45), (1250e-9, 1.45), (1251e-9, 1.5)])
+    vsg, vsd = 0.95, 0.3
+    deck = "\n".join([
+        "* model paths against the fitted laws",
+        model_bench.card("core_card", "ldo_core_model", dict(CORE_CARD, **PATH_CARD)),
+        model_bench.card("alone_card", "ldo_core_model", alone),
+        "vin vin 0 1.8",
+        f"vg gate 0 {1.8 - vsg}",
+        f"vo vout 0 {1.8 - vsd}",
+        "vc cf_top 0 1.5 ac 1",
+        "Ncore vin 0 gate vout cf_top core_card",
+        f"vga gate_a 0 {1.8 - vsg}",
+        f"vca cf_a 0 {pulses}",
+        "Nalone vin 0 gate_a vout cf_a alone_card",
+        ".control",
+        f"pre_osdi {osdi}",
+        "op",
+        "let pass = i(vo) / 2",
+        "wrdata core_op.txt pass",
+        "ac dec 10 1e5 1e9",
+        "let drive = i(vg)",
+        "let admittance = -i(vc)",
+        "wrdata core_ac.txt drive admittance",
+        "tran 0.5n 1800n",
+        "wrdata core_tran.txt i(vga) v(cf_a)",
+        ".endc", ".end", ""])
+    model_bench.run_deck(tmp_path, "paths", deck)
+
+    phi = fits.thermal_voltage(27)
+    laws = path_laws(PATH_CARD)
+    _, (current,) = read_columns(tmp_path / "core_op.txt", 1)
+    resistance = fits.schedule_resistance(current[0] + CORE_CARD["i_out"], 42e3, 5.1e3, 10.0)
+    frequency, (drive, admittance) = read_columns(tmp_path / "core_ac.txt", 2, complex_values=True)
+    gain, branch = fits.amplifier_response(frequency, CORE_CARD, resistance)
+    coupling = fits.coupling_admittance(frequency, [PATH_CARD["c_rel"], PATH_CARD["c_dip"]],
+                                        [PATH_CARD["tau_rel"], PATH_CARD["tau_dip"]])
+    bypass = sum(fits.path_admittance(frequency, 1.8, law, phi) for law in laws.values())
+    assert np.abs(admittance / (branch + coupling) - 1).max() < 1e-3
+    assert np.abs(drive / (gain * branch + bypass) - 1).max() < 1e-3
+    assert np.abs(bypass[0] / (gain[0] * branch[0])) > 0.1
+
+    time, (gate_current, level) = read_columns(tmp_path / "core_tran.txt", 2)
+    expected = sum(fits.path_increment(time, level, 1.8, law, phi, sign)
+                   for sign, law in laws.items())
+    full = np.max(np.abs(expected))
+    assert full > 5e-6
+    # The two integrators part for a few steps after each edge, so the
+    # comparison is by RMS.
+    error = gate_current - gate_current[0] - expected
+    assert np.sqrt(np.mean(error ** 2)) < 0.01 * full
