@@ -502,9 +502,10 @@ The model (``model/ldo_model.va``, compiled by OpenVAF) describes the
 regulator in four modules: the core (pass device in an EKV law fitted to DC
 sweeps, gate capacitance, the current amplifier as a shunt-feedback stage
 with its load-dependent feedback resistance, its poles and its output
-limits, and Cf), the error amplifier with its DC servo, the divider with
-its feed-forward capacitor, and the output capacitor. It is continuous in
-time throughout.
+limits, Cf, and the release and dip paths, each an RC coupling from cf_top
+into a slewed stage with a dead zone and a limited pull on the gate), the
+error amplifier with its DC servo, the divider with its feed-forward
+capacitor, and the output capacitor. It is continuous in time throughout.
 
 The model bench (``model/model_bench.py``, a command of
 ``signoff/ldo.toml``) characterises the model at each corner from runs of
@@ -512,7 +513,8 @@ the blocks at that corner, with the extracted core: DC sweeps of the pass
 device, the divider and the error amplifier, AC runs of the current
 amplifier's gain and input admittance at five loads, the gate and the
 output, a transient of ramps into Cf and steps into the error amplifier,
-and a gate step that fits the gain schedule's lag. It then steps the load
+a transient of pulses into cf_top for the release and dip paths, and a
+gate step that fits the gain schedule's lag. It then steps the load
 from 0.1 to 10 mA with 100 ns edges on the model and on the whole circuit,
 and compares the two undershoots. It keeps nothing between runs.
 

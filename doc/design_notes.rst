@@ -466,3 +466,30 @@ degrees and the sensitivity peak rose to 11.4 dB, so it was not kept. A
 faster release needs more pull-up current on the gate for large errors,
 which the quiescent budget (196.9 of 200 uA at tt) does not leave as a
 standing current.
+
+36. Release and dip paths in the model
+--------------------------------------
+
+Once the release and dip paths were added to the core, the model undershot
+34.5 mV against 55.2 mV at tt (37.5%, model bench, schematic). The ramp of
+the schedule-lag fixture moved cf_top by 90 mV, which fired the dip path in
+the transistors, and the q_sched fitted to that record (1.7e-11 C) kept the
+model's gain high for 165 ns. With the ramp held under 25 mV, q_sched fell
+to 4.3e-13 C and the error at tt to 2.0% before the paths were modelled.
+The paths' coupling capacitors also add about 1 pF at cf_top below 1 MHz,
+which the current amplifier's fit had taken as part of Cf.
+
+Each path is now modelled as its RC coupling, a common-source stage whose
+output slews between the rails, and a source-degenerated pull device. The
+laws are fitted to the core's gate current under cf_top pulses of 5 to
+100 mV at light load, and the couplings to the admittance at cf_top below
+2 MHz. With the stage's input slope left free, the fit settled on 3 to
+6 mV, far from the 40 mV of the input devices in weak inversion, and left
+twice the error of a fit with the slope factor fixed at 1.5, which is kept. At
+ff 1.95 V 85 C the release pull-up already carries 0.4 uA at rest and adds
+2.4e-5 A/V from cf_top to the gate at 1 MHz, so the 5 mV pulses are
+weighed like the large ones and the current amplifier is fitted to the
+drive less the paths' share. The error is then 4.5% at tt, 1.5% at ss
+1.70 V -40 C, 3.5% at ss 1.70 V 85 C, 1.5% at ff 1.95 V -40 C and 3.8% at
+ff 1.95 V 85 C. At ss 1.70 V 85 C the transistors undershoot 67.8 mV, so
+the model's own 65.4 mV is over the 60 mV of model_undershoot_own.
