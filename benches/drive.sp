@@ -35,44 +35,40 @@ xdiode  ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=
 vhold   vout    0       1.50
 vgate   gate    0       {vdd}
 
-* cf_top has no DC path inside the core. 10 Gohm to vout gives the operating
-* point one and takes under 3 nA from the staircase as cf_top ramps down.
-rtop    cf_top  vout    10g
 
 * ----------------------------------------------------------------------------
-* Staircase drawn out of cf_top
+* Ramps of cf_top
 * ----------------------------------------------------------------------------
-* 50 ns stairs with 1 ns edges from 1.2 us, after the reference's run has
-* ended, so the core under test also settles for 1.2 us at zero current.
-* The undershoot row's step (0.1 to 10 mA in 100 ns) draws at most 3.4 uA
-* through Cf, which is 0.55 pF times load_step's vout_fall_v_per_us (6.1
-* V/us at ff 85 C). The top stair of 25 uA is therefore 7.4 to 9.3 times
-* that peak over the corners, short of ten. Ten times lies above the input
-* stage's 30 uA bias, beyond which the core has no steady state to sample.
+* cf_top is driven through vdraw by ramps of rising slope. Each falls for
+* 250 ns, returns to vout's level over 600 ns and rests 150 ns. A ramp's
+* current divides between Cf and the coupling capacitors of the release
+* and dip paths. The undershoot row's step (0.1 to 10 mA in 100 ns) makes
+* vout fall at most 6.1 V/us (load_step's vout_fall_v_per_us, ff 85 C),
+* which draws 2.4 uA through Cf, and the steepest ramp here, 65 V/us, draws
+* ten times that through Cf.
 
+.param tfirst = 1.2u
+.param tramp  = 250n
+.param tcycle = 1u
 vdraw   cf_top  draw    0
-idraw   draw    0       pwl(
-+        0 0        1200n 0        1201n 0.5u     1250n 0.5u
-+    1251n 1u       1300n 1u       1301n 2u       1350n 2u
-+    1351n 3u       1400n 3u       1401n 4u       1450n 4u
-+    1451n 5u       1500n 5u       1501n 6u       1550n 6u
-+    1551n 7u       1600n 7u       1601n 8u       1650n 8u
-+    1651n 9u       1700n 9u       1701n 10u      1750n 10u
-+    1751n 11u      1800n 11u      1801n 12u      1850n 12u
-+    1851n 13u      1900n 13u      1901n 14u      1950n 14u
-+    1951n 15u      2000n 15u      2001n 16u      2050n 16u
-+    2051n 17u      2100n 17u      2101n 18u      2150n 18u
-+    2151n 19u      2200n 19u      2201n 20u      2250n 20u
-+    2251n 21u      2300n 21u      2301n 22u      2350n 22u
-+    2351n 23u      2400n 23u      2401n 24u      2450n 24u
-+    2451n 25u      2500n 25u
-+       )
+vramp   draw    0       pwl(0 1.5 {tfirst} 1.5
++ {tfirst+0*tcycle} 1.5 {tfirst+0*tcycle+tramp} {1.5-1e6*tramp} {tfirst+0*tcycle+tramp+600n} 1.5
++ {tfirst+1*tcycle} 1.5 {tfirst+1*tcycle+tramp} {1.5-3e6*tramp} {tfirst+1*tcycle+tramp+600n} 1.5
++ {tfirst+2*tcycle} 1.5 {tfirst+2*tcycle+tramp} {1.5-6e6*tramp} {tfirst+2*tcycle+tramp+600n} 1.5
++ {tfirst+3*tcycle} 1.5 {tfirst+3*tcycle+tramp} {1.5-10e6*tramp} {tfirst+3*tcycle+tramp+600n} 1.5
++ {tfirst+4*tcycle} 1.5 {tfirst+4*tcycle+tramp} {1.5-15e6*tramp} {tfirst+4*tcycle+tramp+600n} 1.5
++ {tfirst+5*tcycle} 1.5 {tfirst+5*tcycle+tramp} {1.5-20e6*tramp} {tfirst+5*tcycle+tramp+600n} 1.5
++ {tfirst+6*tcycle} 1.5 {tfirst+6*tcycle+tramp} {1.5-27e6*tramp} {tfirst+6*tcycle+tramp+600n} 1.5
++ {tfirst+7*tcycle} 1.5 {tfirst+7*tcycle+tramp} {1.5-35e6*tramp} {tfirst+7*tcycle+tramp+600n} 1.5
++ {tfirst+8*tcycle} 1.5 {tfirst+8*tcycle+tramp} {1.5-45e6*tramp} {tfirst+8*tcycle+tramp+600n} 1.5
++ {tfirst+9*tcycle} 1.5 {tfirst+9*tcycle+tramp} {1.5-55e6*tramp} {tfirst+9*tcycle+tramp+600n} 1.5
++ {tfirst+10*tcycle} 1.5 {tfirst+10*tcycle+tramp} {1.5-65e6*tramp} {tfirst+10*tcycle+tramp+600n} 1.5)
 
 .control
 set num_threads=1
 unset wr_singlescale
 unset wr_vecnames
-save v(xref.xloop.gate) v(vout_ref) i(vgate) i(vdraw)
+save v(xref.xloop.gate) v(vout_ref) i(vgate) i(vdraw) v(draw)
 
 * ----------------------------------------------------------------------------
 * Reference gate
@@ -93,9 +89,9 @@ end
 * ----------------------------------------------------------------------------
 
 alter vgate dc = $&ref_gate_v
-tran 0.5n 2.5u
-* current that vgate drives into the gate
+tran 0.5n 12.2u
 let supplied = -i(vgate)
-wrdata drive.txt i(vdraw) supplied
+let drawn = i(vdraw)
+wrdata drive.txt drawn supplied v(draw)
 .endc
 .end

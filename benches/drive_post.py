@@ -25,9 +25,9 @@ def main():
         print(f"drive_post: {error}", file=sys.stderr)
         return 1
 
-    # stair table, as debug lines that are not figures
-    for stair, pulldown in zip(result.stairs, result.pulldown):
-        print(f"stair {stair.drawn * 1e6:7.3f} uA: pull-down {pulldown * 1e6:9.3f} uA")
+    # point table, as debug lines that are not figures
+    for point, pulldown in zip(result.points, result.pulldown):
+        print(f"drawn {point.drawn * 1e6:7.3f} uA: pull-down {pulldown * 1e6:9.3f} uA")
 
     print(f"drive_min_slope = {result.min_slope:.4g}")
     print(f"drive_falling_points = {result.falling_points}")

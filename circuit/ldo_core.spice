@@ -94,8 +94,8 @@ XMC1c  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1
 XMC1d  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1e  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1f  n1      vcas    d1      vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Rf, 64 kohm at light load
-XRF    n1      ca_in   vss     sky130_fd_pr__res_high_po w=0.5 l=100
+* Rf, 61 kohm at light load
+XRF    n1      ca_in   vss     sky130_fd_pr__res_high_po w=0.5 l=95
 * Rd to a diode at Mf1's current density loads n1 with about 10 kohm,
 * which halves the Q of the input stage's pole pair (Cf against n1 through
 * Rf) for about 5% of its gain. Both ends sit at Mf1's Vgs, so it carries
@@ -163,7 +163,8 @@ XCF    cf_top  ca_in   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * its rest current, so rel_out sits near vin and the pull-up is off. A rise
 * of cf_top of more than about nVt ln 1.5 swings rel_out down and the
 * pull-up lifts the gate. 450 kohm and 0.5 pF give a 0.25 us coupling, and
-* the pull-up's 23 kohm source resistor limits it to about 40 uA.
+* the pull-up's 45 kohm source resistor limits it to about 20 uA. A
+* stronger pull-up rectifies a periodic load into a low mean output.
 XRB1a  rel_ref pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=1   L=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB1b  rel_ref pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=1   L=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRRP   rel_ref rel_ref vss     vss sky130_fd_pr__nfet_01v8     W=4   L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -173,8 +174,8 @@ XRA    rel_out rel_in  vss     vss sky130_fd_pr__nfet_01v8     W=4   L=0.5  nf=1
 XRLa   rel_out pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=1   L=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRLb   rel_out pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=1   L=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRLc   rel_out pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=1   L=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRPU   gate    rel_out rel_src vin sky130_fd_pr__pfet_01v8_lvt W=3   L=0.5  nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRSU   vin     rel_src vss     sky130_fd_pr__res_high_po w=0.35 l=25
+XRPU   gate    rel_out rel_src vin sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSU   vin     rel_src vss     sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ---------------------------------------------------------------------------
 * Dip path

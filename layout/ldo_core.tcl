@@ -493,7 +493,7 @@ set row_schedule [list \
 # Release path on the left, dip path on the right. Each replica diode sits
 # beside its stage device.
 set row_path_pmos [concat \
-    [list [list XRPU $plvt 3 0.5 gate rel_out rel_src]] \
+    [list [list XRPU $plvt 2 0.5 gate rel_out rel_src]] \
     [list [dummy $plvt 1 4 vin]] \
     [interleave $path_order [dict create \
         L [units XRL  $load_units $plvt 1 4 rel_out pdiode vin] \

@@ -1,20 +1,23 @@
 # ----------------------------------------------------------------------------
-# drive.py              gate pull-down against a staircase of drawn current
+# drive.py              gate pull-down against current drawn through Cf
 # ----------------------------------------------------------------------------
 """Gate pull-down current of the core against the current drawn through Cf.
 
-The record holds a staircase of current drawn out of the core's Cf input
-and the current that the source holding the gate supplies into it. Stairs
-are found from the drawn current itself. A stair is a run of at least
-20 ns over which the drawn current stays within 0.01% of the staircase's
-span of its first value. The band is that narrow because ngspice places a
-sample a few picoseconds after each breakpoint, and that sample belongs to
-the next edge. Both currents are sampled at the last sample of each stair.
+The bench drives cf_top with falling ramps of rising slope, each followed by
+a return to the rest level. A ramp draws a steady current out of cf_top, and
+the source holding the gate supplies the pull-down that the core answers
+with. The record holds time, the drawn current, the supplied gate current
+and the drive voltage at cf_top.
 
-The first stair must draw no current, and every later stair must draw more
-than the one before. The pull-down current of a stair is the supplied
-current less that of the first stair. The slope between consecutive stairs
-is the rise of the pull-down current over the rise of the drawn current.
+A ramp is a run of samples more than 5 mV below the drive's rest level (its
+first value). Its end is the lowest drive voltage of the run. Both currents
+are read 1 ns before each end, and the supplied current also 50 ns before
+that: it may move by at most 5% of the pull-down step into the point, or of
+a tenth of the whole pull-down's span where the step is smaller, which keeps
+a slope's error near 5% where the pull-down moves. The rest point is read 1 ns before the
+drive first leaves its rest level by 0.1 mV. The pull-down of a point is its supplied current less
+that of the rest point, and the slope between consecutive points is the
+rise of the pull-down over the rise of the drawn current.
 """
 
 import dataclasses
@@ -24,24 +27,24 @@ import numpy as np
 from measure import MeasurementError
 from measure.wrdata import read_columns
 
-LEVEL_FRACTION = 1e-4
-MIN_STAIR = 20e-9
-MIN_SPAN = 1e-9
-SETTLE_WINDOW = 10e-9
-SETTLE_FRACTION = 0.01
+RAMP_DEPTH = 5e-3
+REST_BAND = 1e-4
+READ_BEFORE = 1e-9
+SETTLE_WINDOW = 50e-9
+SETTLE_FRACTION = 0.05
+SPAN_SHARE = 0.1
 
 
 @dataclasses.dataclass(frozen=True)
-class Stair:
-    start: float
-    end: float
+class Point:
+    time: float
     drawn: float
     supplied: float
 
 
 @dataclasses.dataclass(frozen=True)
 class DriveResult:
-    stairs: tuple
+    points: tuple
     pulldown: np.ndarray
     slopes: np.ndarray
     min_slope: float
@@ -50,89 +53,87 @@ class DriveResult:
 
 
 # ----------------------------------------------------------------------------
-# Stairs
+# Ramps
 # ----------------------------------------------------------------------------
 
-def find_stairs(time, drawn, supplied):
-    """Stairs of the drawn current, each with both currents at its last sample."""
-    span = float(np.max(drawn) - np.min(drawn))
-    if not span > MIN_SPAN:
-        raise MeasurementError("the drawn current has no stairs: it never moves")
-    tolerance = LEVEL_FRACTION * span
-
-    runs = []
-    first = 0
-    for index in range(1, len(time) + 1):
-        if index == len(time) or abs(drawn[index] - drawn[first]) > tolerance:
-            runs.append((first, index - 1))
-            first = index
-
-    stairs = []
-    for first, last in runs:
-        if time[last] - time[first] >= MIN_STAIR:
-            stairs.append(Stair(float(time[first]), float(time[last]),
-                                float(drawn[last]), float(supplied[last])))
-    return stairs
+def find_ramps(time, drive):
+    """(start, end) times of every ramp below the drive's rest level."""
+    below = drive < drive[0] - RAMP_DEPTH
+    ramps = []
+    index = 0
+    while index < len(time):
+        if not below[index]:
+            index += 1
+            continue
+        last = index
+        while last + 1 < len(time) and below[last + 1]:
+            last += 1
+        lowest = index + int(np.argmin(drive[index:last + 1]))
+        ramps.append((float(time[index]), float(time[lowest])))
+        index = last + 1
+    return ramps
 
 
-def check_settled(time, supplied, stairs):
-    """Raises MeasurementError where the supplied current still moves at a stair's end.
+def read_points(time, drawn, supplied, drive, ramps):
+    """The rest point and one point a ramp, checked for settling."""
+    leaves = np.flatnonzero(drive < drive[0] - REST_BAND)
+    rest = time[leaves[0]] - READ_BEFORE
+    if rest < time[0]:
+        raise MeasurementError("the record has no rest before its first ramp")
+    at = lambda values, t: float(np.interp(t, time, values))
+    points = [Point(float(rest), at(drawn, rest), at(supplied, rest))]
+    for start, end in ramps:
+        t = end - READ_BEFORE
+        if t - SETTLE_WINDOW < start:
+            raise MeasurementError(f"the ramp ending at {end * 1e9:.4g} ns is shorter than {SETTLE_WINDOW * 1e9:g} ns")
+        points.append(Point(t, at(drawn, t), at(supplied, t)))
 
-    Over the last 10 ns of each stair the supplied current may move by at
-    most 1% of the drawn step into that stair (the first stair takes the
-    step out of it), which keeps a slope's error under 0.01.
-    """
-    for index, stair in enumerate(stairs):
-        other = stairs[index - 1] if index else stairs[1]
-        step = abs(stair.drawn - other.drawn)
-        earlier = float(np.interp(stair.end - SETTLE_WINDOW, time, supplied))
-        if abs(stair.supplied - earlier) > SETTLE_FRACTION * step:
+    span = max(abs(point.supplied - points[0].supplied) for point in points)
+    for before, point in zip(points, points[1:]):
+        earlier = at(supplied, point.time - SETTLE_WINDOW)
+        step = max(abs(point.supplied - before.supplied), SPAN_SHARE * span)
+        if abs(point.supplied - earlier) > SETTLE_FRACTION * step:
             raise MeasurementError(
-                f"the supplied current has not settled at the end of the stair at "
-                f"{stair.drawn * 1e6:.3g} uA")
+                f"the supplied current has not settled at the end of the ramp drawing "
+                f"{point.drawn * 1e6:.3g} uA")
+    return points
 
 
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
 
-def measure(time, drawn, supplied):
-    """Pull-down current and its slopes over a staircase of drawn current.
+def measure(time, drawn, supplied, drive):
+    """Pull-down current and its slopes over ramps of drawn current.
 
-    drawn is the current drawn out of the Cf input and supplied the current
-    that the gate source supplies into the gate, both in amperes. Raises
-    MeasurementError when the record is malformed, when fewer than three
-    stairs are found, when the first stair draws current, when a stair does
-    not draw more than the one before, or when a stair ends unsettled.
+    drawn is the current drawn out of cf_top and supplied the current that
+    the gate source supplies into the gate, both in amperes, and drive the
+    voltage at cf_top. Raises MeasurementError when the record is malformed,
+    when fewer than two ramps are found, when a ramp does not draw more than
+    the point before it, or when a ramp ends unsettled.
     """
-    time = np.asarray(time, dtype=float)
-    drawn = np.asarray(drawn, dtype=float)
-    supplied = np.asarray(supplied, dtype=float)
-    if not (time.shape == drawn.shape == supplied.shape) or time.ndim != 1:
-        raise MeasurementError("time, drawn and supplied current must be vectors of one length")
+    time, drawn, supplied, drive = (np.asarray(v, dtype=float) for v in (time, drawn, supplied, drive))
+    if not (time.shape == drawn.shape == supplied.shape == drive.shape) or time.ndim != 1:
+        raise MeasurementError("time, currents and drive must be vectors of one length")
     if time.size < 3:
         raise MeasurementError("the record has fewer than three samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(drawn)) and np.all(np.isfinite(supplied))):
+    if not all(np.all(np.isfinite(v)) for v in (time, drawn, supplied, drive)):
         raise MeasurementError("the record holds a value that is not finite")
     if not np.all(np.diff(time) > 0):
         raise MeasurementError("time does not increase")
 
-    stairs = find_stairs(time, drawn, supplied)
-    if len(stairs) < 3:
-        raise MeasurementError(f"the record holds {len(stairs)} stairs where three or more are needed")
-    tolerance = LEVEL_FRACTION * float(np.max(drawn) - np.min(drawn))
-    if abs(stairs[0].drawn) > tolerance:
-        raise MeasurementError(
-            f"the first stair draws {stairs[0].drawn * 1e6:.3g} uA where it must draw none")
-    levels = np.array([stair.drawn for stair in stairs])
-    if not np.all(np.diff(levels) > tolerance):
-        raise MeasurementError("the drawn current does not rise from stair to stair")
-    check_settled(time, supplied, stairs)
+    ramps = find_ramps(time, drive)
+    if len(ramps) < 2:
+        raise MeasurementError(f"the record holds {len(ramps)} ramps where two or more are needed")
+    points = read_points(time, drawn, supplied, drive, ramps)
+    levels = np.array([point.drawn for point in points])
+    if not np.all(np.diff(levels) > 0):
+        raise MeasurementError("the drawn current does not rise from ramp to ramp")
 
-    pulldown = np.array([stair.supplied for stair in stairs]) - stairs[0].supplied
+    pulldown = np.array([point.supplied for point in points]) - points[0].supplied
     slopes = np.diff(pulldown) / np.diff(levels)
     return DriveResult(
-        stairs=tuple(stairs),
+        points=tuple(points),
         pulldown=pulldown,
         slopes=slopes,
         min_slope=float(np.min(slopes)),
@@ -142,9 +143,9 @@ def measure(time, drawn, supplied):
 
 
 def read_record(path):
-    """Reads time, the drawn current and the supplied gate current from a wrdata file."""
-    time, (drawn, supplied) = read_columns(path, 2)
-    return time, drawn, supplied
+    """Reads time, drawn current, supplied gate current and drive voltage from a wrdata file."""
+    time, (drawn, supplied, drive) = read_columns(path, 3)
+    return time, drawn, supplied, drive
 
 
 def measure_file(path):
