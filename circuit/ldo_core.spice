@@ -143,7 +143,7 @@ XMB4b  replica pdiode  vin     vin sky130_fd_pr__pfet_01v8_lvt W=4   L=1    nf=1
 XMRR   replica replica vss     vss sky130_fd_pr__nfet_01v8     W=4   L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDG   sched_g sched_g replica vss sky130_fd_pr__nfet_01v8_lvt W=1   L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Shunt conductance is four times the diode's gm, so Rf falls from 40
+* Shunt conductance is four times the diode's gm, so Rf falls from 61
 * kohm at 0.1 mA to about 4 kohm at 10 mA. Rsh caps the shunt, because
 * the outer loop's crossover rises as Rf falls.
 XMSH   shunt   sched_g ca_in   vss sky130_fd_pr__nfet_01v8_lvt W=4   L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,7 +12,8 @@ capacitor Cf from the output feeds a current amplifier (Mf1 with Rf, then
 Mf2 with cascodes) that pulls the pass gate within nanoseconds of a load
 step, which is the active feedback compensation of the design. The current
 amplifier's gain falls with load, so that the fast loop's crossover stays
-below its own poles from 0.1 to 10 mA. A constant-gm reference with start-up
+below its own poles from 0.1 to 10 mA. Two stages coupled from the output
+pull the gate up on a fast rise of the output and down on a fast fall. A constant-gm reference with start-up
 biases every block, and a 20-unit poly divider gives the feedback and
 self-test taps.
 
@@ -30,7 +31,8 @@ The IP ships as the views below.
      - Source
    * - Schematics, one hand-written SPICE subcircuit a block
      - ``circuit/``
-   * - Drawn and extracted core (pass device, current amplifier, Cf)
+   * - Drawn and extracted core (pass device, current amplifier, Cf,
+       release and dip paths)
      - ``layout/ldo_core.tcl``, built by ``make layout``
    * - Behavioural model in Verilog-A
      - ``model/ldo_model.va``, characterised by ``model/model_bench.py``
@@ -51,9 +53,9 @@ path leaves vout for the gate drive) are ports of ``ldo_loop``, which
     vin ─────┬───────────────┬──────────────────────────────┬──────────────┐
         ┌────┴─────┐   ┌─────┴──────┐  gate   ┌─────────────┴─────────────┐│
         │ bias_gen │──►│ error_amp  │────────►│ ldo_core                  ││
-        └────┬─────┘   │ + DC servo │         │ pass PMOS, sense PMOS,    ││
-             │ bias    └──▲──────▲──┘         │ current amplifier with    ││
-             │            │vref  │vfb         │ gain schedule, Cf (cf_top)││
+        └────┬─────┘   │ + DC servo │         │ pass and sense PMOS,      ││
+             │ bias    └──▲──────▲──┘         │ current amp. with schedule││
+             │            │vref  │vfb         │ release/dip paths, Cf     ││
              │            │  ┌───┴────────┐   └──────┬──────────┬─────────┘│
              │            │  │ fb_divider │◄─────────┤ vout     │ load_sense│
              │            │  └──┬──────┬──┘          │          │           │
@@ -72,8 +74,8 @@ path leaves vout for the gate drive) are ports of ``ldo_loop``, which
 
 Each block is one hand-written SPICE subcircuit in ``circuit/``. The top
 level ``ldo_top`` joins the two loop breaks that ``ldo_loop`` brings out.
-The quiescent current is 196.9 uA at tt 1.80 V 27 C with test mode off
-(iq bench).
+The quiescent current is 197.5 uA at tt 1.80 V 27 C with test mode off
+(iq bench, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +92,15 @@ The quiescent current is 196.9 uA at tt 1.80 V 27 C with test mode off
        pair, 5 pF, 10 uA output sink) whose DC transconductance is about a
        hundred times the folded cascode's
    * - ldo_core
-     - Pass device 800/0.18 um, Cf 0.55 pF from the pin cf_top, current
-       amplifier (30 uA input stage with Rf 40 kohm, damped by 3.2 kohm to
-       a diode of its own, 40 uA output stage, L = 0.5 LVT cascodes), gain
+     - Pass device 800/0.18 um, Cf 0.39 pF from the pin cf_top, current
+       amplifier (45 uA input stage with Rf 61 kohm, damped by 3.2 kohm to
+       a diode of its own, 35 uA output stage, L = 0.5 LVT cascodes), gain
        schedule (two 1:1000 sense devices with their drains held near
        vout, a diode on a replica of the amplifier input, a shunt across
-       Rf), 1:1000 replica for load_hi
+       Rf), release path (an NMOS stage coupled from cf_top through
+       0.5 pF, its load at 1.5 times its rest current, driving an LVT
+       pull-up limited to about 20 uA), dip path (the same in PMOS with a
+       pull-down), 1:1000 replica for load_hi
    * - fb_divider
      - Twenty 12.5 kohm units: vfb at 16/20, sense_lo at 15/20, sense_hi at
        12/20 of vout, 1 pF across the upper part
@@ -161,15 +166,15 @@ check, sink_en, done and pass as outputs.
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from ``signoff run signoff/ldo.toml`` within the
-clean-clone ``.ci/run`` of commit b4d1bbc, with the core (``ldo_core``)
+The figures below come from ``signoff run signoff/ldo.toml`` on commit
+0615c2e, with the core (``ldo_core``)
 extracted from its layout (capacitance only) and every other block simulated
 from its SPICE netlist with estimated wire loads. The column Source says
 what was simulated: extracted (the whole circuit with the extracted core),
 schematic (a block bench of a block that is not drawn), model (the Verilog-A
 model), RTL (Icarus) or routed (the sequencer after the OpenROAD flow). The
 dropout row comes from ``signoff run signoff/ldo_core.toml`` in the same
-run. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
+commit. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
 1.70 V -40 and 85 C, ff 1.95 V -40 and 85 C) unless the row names fewer.
 
 .. list-table::
@@ -196,55 +201,55 @@ run. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
    * - undershoot
      - 0.1 to 10 mA in 100 ns
      - at most 60 mV
-     - 52.6 mV at ff 1.95 V 85 C
+     - 56.6 mV at ss 1.70 V 85 C
      - extracted
      - met
    * - settling
      - To 15 mV after that step
      - at most 1.5 us
-     - 0.34 us at ff 1.95 V 85 C
+     - 0.35 us at ff 1.95 V 85 C
      - extracted
      - met
    * - pm_outer
      - Outer break, 0.1 and 10 mA
      - at least 45 deg
-     - 65.6 deg at ff 1.95 V -40 C, 10 mA
+     - 56.3 deg at ff 1.95 V 85 C, 10 mA
      - extracted
      - met
    * - pm_cf
      - Fast-loop break, 0.1 and 10 mA
      - at least 45 deg
-     - 59.7 deg at ss 1.70 V -40 C, 0.1 mA
+     - 68.4 deg at ff 1.95 V -40 C, 0.1 mA
      - extracted
      - met
    * - mismatch
      - Output sigma, ss 1.70 V -40 C, 30 samples
      - at most 8.33 mV
-     - 1.36 mV
+     - 1.27 mV
      - extracted
      - met
    * - psrr_1k
      - PSRR at 1 kHz, 10 mA
      - at least 40 dB
-     - 63.1 dB at ss 1.70 V -40 C
+     - 64.1 dB at ss 1.70 V 85 C
      - extracted
      - met
    * - psrr_100k
      - PSRR at 100 kHz, 10 mA
      - at least 20 dB
-     - 29.8 dB at ss 1.70 V 85 C
+     - 30.2 dB at ss 1.70 V 85 C
      - extracted
      - met
    * - quiescent
      - Quiescent current, tt, test mode off
      - at most 200 uA
-     - 196.9 uA
+     - 197.5 uA (target 185 uA, not reached)
      - extracted
      - met
    * - noise_100k
      - Output noise at 100 kHz, 10 mA, tt, .noise (stretch)
      - at most 300 nV/rtHz
-     - 267.9 nV/rtHz
+     - 227.2 nV/rtHz
      - extracted
      - met
    * - startup
@@ -256,7 +261,7 @@ run. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
    * - model_undershoot
      - Model against transistors, undershoot
      - at most 15%
-     - 6.95% at ss 1.70 V -40 C
+     - 4.52% at ss 1.70 V 85 C
      - model
      - met
    * - sequencer_bench
@@ -286,61 +291,87 @@ run. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
    * - pm_outer_mid
      - Outer break, 0.3, 1, 3 mA (project)
      - at least 45 deg
-     - 76.3 deg at tt, 3 mA
+     - 59.0 deg at tt, 3 mA
      - extracted
      - met
    * - pm_cf_mid
      - Fast-loop break, 0.3, 1, 3 mA (project)
      - at least 45 deg
-     - 47.4 deg at ff 1.95 V -40 C, 1 mA
+     - 63.7 deg at ff 1.95 V -40 C, 0.3 mA
      - extracted
      - met
    * - overshoot
      - 10 to 0.1 mA release (project)
      - at most 60 mV
-     - 76.4 mV at ss 1.70 V 85 C
+     - 58.1 mV at ss 1.70 V 85 C
      - extracted
-     - unmet
+     - met
    * - damping
      - Closed-loop sensitivity peak, 0.1 to 10 mA (project)
      - at most 4.127 dB
-     - 7.62 dB at ss 1.70 V -40 C, 3 mA
+     - 4.04 dB at ff 1.95 V -40 C, 0.3 mA
+     - extracted
+     - met
+   * - fast_step
+     - 0.1 to 10 mA with 30 ns edges, lowest output (project)
+     - at least 1.35 V
+     - 1.423 V at ff 1.95 V 85 C
+     - extracted
+     - met
+   * - cf_crossover_mid
+     - Fast-loop crossover, 0.3, 1, 3 mA (project)
+     - at least 1 MHz
+     - 12.4 MHz at ss 1.70 V 85 C, 0.3 mA
+     - extracted
+     - met
+   * - cf_crossover
+     - Fast-loop crossover, 0.1 and 10 mA (project)
+     - at least 1 MHz
+     - none at ss 1.70 V 85 C, 10 mA (\|T\| at most -1.76 dB); 8.3 to
+       51.4 MHz elsewhere
+     - extracted
+     - unmet
+   * - drive
+     - Gate pull-down against current drawn through cf_top, smallest
+       slope (project)
+     - at least 0.1 A/A
+     - -3.72 A/A at ff 1.95 V -40 C, 0.1 mA
      - extracted
      - unmet
    * - ripple_mean
      - Mean output, 1 to 9 mA at 1, 10, 100 MHz (project)
      - 1.4625 to 1.5375 V
-     - 1.4805 V at ff 1.95 V -40 C, 100 MHz
+     - 1.4895 V at ff 1.95 V 85 C, 100 MHz
      - extracted
      - met
    * - model_undershoot_own
      - Model's own undershoot (project)
      - at most 60 mV
-     - 50.9 mV at ff 1.95 V 85 C
+     - 56.8 mV at ff 1.95 V 85 C
      - model
      - met
    * - selftest_sink
      - Sink step on its own branch (project)
      - 8.415 to 11.385 mA
-     - 8.77 to 11.05 mA
+     - 8.76 to 11.05 mA
      - extracted
      - met
    * - selftest_sink_rise, _fall
      - Sink edges, 10 to 90% (project)
      - 80 to 130 ns
-     - 98.1 to 113.0 ns
+     - 97.3 to 114.7 ns
      - extracted
      - met
    * - load_hi_threshold
      - load_hi trip (project)
      - 0.3 to 4 mA
-     - 0.40 to 1.04 mA
+     - 0.40 to 1.05 mA
      - extracted
      - met
    * - output_capacitance
      - Capacitance on vout, tt (project)
      - 95 to 115 pF
-     - 101.9 pF
+     - 102.0 pF
      - extracted
      - met
    * - sink_block_*
@@ -370,27 +401,34 @@ run. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
    * - dropout
      - Core alone, 10 mA, gate 0.30 V, ss -40 and 85 C
      - at most 162.5 mV
-     - 104.5 mV at ss 1.70 V -40 C
+     - 104.4 mV at ss 1.70 V -40 C
      - extracted
      - met
 
 The crossings (``make crossings``, outside CI, record in
-``build/crossings.txt``) ran each block's shortest bench at ss 1.70 V -40 C,
-ff 1.70 V 85 C, ss 1.70 V -40 C with low passives and ff 1.95 V 85 C with high
-passives. Function, regulation, undershoot (52.4 mV worst), settling and the
-bias spread held there. The sink step was 8.28 mA at ff with high passives
-and 11.50 mA at ss with low passives (outside 15%), the overshoot 78.2 mV at
-ff 1.70 V 85 C, and the output capacitance 90.5 pF with low capacitors (the
-MIM spread). These are listed in ``signoff/pending``.
+``build/crossings.txt``, run on commit 0615c2e) ran each block's shortest
+bench at ss 1.70 V -40 C, ff 1.70 V 85 C, ss 1.70 V -40 C with low passives
+and ff 1.95 V 85 C with high passives. Function, regulation, undershoot
+(56.9 mV worst), settling, overshoot (58.5 mV worst) and the bias spread
+held there. The sink step was 8.27 mA at ff with high passives and 11.50 mA
+at ss with low passives (outside 15%), and the output capacitance 90.6 pF
+with low capacitors (the MIM spread). These are listed in
+``signoff/pending``.
 
 6. Typical curves
 -----------------
 
 Every plot below was drawn by ``doc/plots.py`` from the run named in
 section 5 (extracted core, other blocks schematic), and says so under its
-title. The load step is shown at three corners.
+title. The load step and the release are shown at three corners.
 
 .. image:: load_step.png
+
+The closed-loop sensitivity (output impedance over the bare output
+capacitor's) is shown below at the five loads at the two cold corners,
+where its peak is highest; the damping row's 4.127 dB is dotted.
+
+.. image:: sensitivity.png
 
 The loop gain at each break at 0.1 and 10 mA is shown below at the typical
 corner.
@@ -492,8 +530,13 @@ degrees and its gain margin.
 The damping bench adds a check that needs no break: the closed loop's
 sensitivity, read from the output impedance, whose peak should stay under
 4.127 dB, the value of a loop with exactly 45 degrees of margin. The peak
-is 7.6 dB at worst, between 40 and 110 MHz, where the current amplifier's
-own poles lie. It is listed as unmet.
+is 1.15 to 4.04 dB over the five loads and five corners, at worst at ff
+1.95 V -40 C and 0.3 mA, between 25 and 142 MHz (section 6). The stability
+benches also print the fast loop's crossover: 8.3 to 51.4 MHz at every
+load and corner but one. At ss 1.70 V 85 C and 10 mA, in dropout, the fast
+loop's gain stays below 1 (|T| at most -1.76 dB at 0.35 MHz), and the
+outer loop alone regulates there with pm_outer 56.3 degrees or more; the
+row cf_crossover is listed as unmet.
 
 9. Behavioural model
 --------------------
@@ -519,7 +562,7 @@ from 0.1 to 10 mA with 100 ns edges on the model and on the whole circuit,
 and compares the two undershoots. It keeps nothing between runs.
 
 The undershoots of that run are given below (limit 15%, target 5%). The
-model is within 7% at every corner and within 5% at two of them.
+model is within 5% at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -529,25 +572,25 @@ model is within 7% at every corner and within 5% at two of them.
      - Transistors (mV)
      - Error (%)
    * - tt 1.80 V 27 C
-     - 33.5
-     - 35.8
-     - 6.4
+     - 40.7
+     - 41.8
+     - 2.5
    * - ss 1.70 V -40 C
-     - 30.8
-     - 33.1
-     - 7.0
+     - 31.8
+     - 31.5
+     - 0.9
    * - ss 1.70 V 85 C
-     - 42.8
-     - 43.1
-     - 0.6
+     - 54.1
+     - 56.6
+     - 4.5
    * - ff 1.95 V -40 C
-     - 27.0
-     - 28.9
-     - 6.4
+     - 26.8
+     - 26.5
+     - 1.1
    * - ff 1.95 V 85 C
-     - 50.9
-     - 52.6
-     - 3.1
+     - 56.8
+     - 56.4
+     - 0.7
 
 The planted fault rf_low_model (Rf typed ten times low) is characterised
 into the model, whose own undershoot then exceeds 60 mV.
@@ -555,11 +598,17 @@ into the model, whose own undershoot then exceeds 60 mV.
 10. Layout of the core
 ----------------------
 
-The core (pass device with its sense devices inside the array, current
-amplifier, gain schedule, damping diode and Cf) is drawn by one Magic Tcl
-script, ``layout/ldo_core.tcl``, with the kit's device generators. Matched
-units (the PMOS sources, the NMOS cascodes, Mf1 and Mf2 with the damping
-diode) sit side by side in one orientation with dummies at each row's ends.
+The core (pass device, current amplifier, gain schedule, damping diode, Cf,
+and the release and dip paths with their coupling capacitors) is drawn by
+one Magic Tcl script, ``layout/ldo_core.tcl``, with the kit's device
+generators, in 93.6 by 242.6 um. The pass device is drawn in two halves of
+40 fingers with the load_hi replica and the two schedule replicas between
+them, so that a gradient across the array reaches them as it reaches the
+pass device. The nine Mf1 and seven Mf2 units stand interleaved in one row
+about Rd's diode, in one orientation with dummies at the row's ends, and
+so do the PMOS sources and the NMOS cascodes. The release and dip paths'
+feed and load units are interleaved in the same way. Every resistor and
+capacitor size is read from the schematic.
 The current amplifier's nodes run on short metal4 spines rather than to the
 trunk band, which keeps n1 near 40 fF. ``signoff run signoff/ldo_core.toml``
 passes DRC, LVS and extraction, and every bench of ``signoff/ldo.toml``
@@ -590,5 +639,7 @@ simulates the extracted core. The core is drawn below (``make layout-plot``).
 --------------
 
 Every unmet row and every part not built yet is listed, with its best
-figure, in ``signoff/pending``. The closed-loop damping and the release
-overshoot at 85 C are unmet after three recorded attempts each.
+figure, in ``signoff/pending``. The large-signal drive (drive row) and the
+fast loop's crossover at ss 1.70 V 85 C and 10 mA (cf_crossover row) are
+unmet after three recorded attempts each; the quiescent current is under
+its limit but over its 185 uA target.

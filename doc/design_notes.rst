@@ -493,3 +493,153 @@ drive less the paths' share. The error is then 4.5% at tt, 1.5% at ss
 1.70 V -40 C, 3.5% at ss 1.70 V 85 C, 1.5% at ff 1.95 V -40 C and 3.8% at
 ff 1.95 V 85 C. At ss 1.70 V 85 C the transistors undershoot 67.8 mV, so
 the model's own 65.4 mV is over the 60 mV of model_undershoot_own.
+
+37. Where the sensitivity peak came from
+----------------------------------------
+
+Notes 37 to 43 were met while the fast loop was damped, given a release
+path and the core redrawn. The damping bench read 7.62 dB at ss 1.70 V
+-40 C and 3 mA and 7.04 dB at ff 1.95 V -40 C and 1 mA on the landed core
+(extracted), while the Tian phase margins at both breaks read 47 degrees or
+more. The peak is the product of two sensitivities: that of the fast loop
+at the cf_top break with the outer loop open, and that of the outer loop
+at its break with the fast loop closed. The peak of their product over
+frequency matched the bench within 0.1 dB: peaks of 4.9 and 3.4 dB and a
+product of 7.7 dB against 7.6 at ss 1.70 V -40 C, 3 mA; 5.6 and 1.9 dB and
+7.1 dB against 7.04 at ff 1.95 V -40 C, 1 mA; 4.0 and 3.0 dB at tt, 3 mA
+(scratch runs of the stability fixtures with one loop opened, extracted
+core). Neither margin alone was
+poor; at heavy load the outer loop's crossover, which goes as gm_ea over
+the current amplifier's gain times Cf, rose to 15 to 33 MHz, within a
+factor of two of the fast loop's 47 to 61 MHz, so each loop's peak
+multiplied the other's.
+
+The phases of the fast loop's stages at ss 1.70 V -40 C, 3 mA and 100 MHz
+were: Cf into the input stage's impedance 36 degrees, 54 short of the
+ideal 90, because Rd loads n1 and the stage's input impedance,
+(Rf + Z')/(1 + gm1 Z') with Z' the load at n1, is 3.1 to 6.7 kohm there;
+the transimpedance n1/ca_in 152 degrees (28 short); the gate 87 and vout
+91. The gain margins at the two breaks were both 10.7 dB, at 108 MHz
+(fast loop) and 68 MHz (outer loop).
+
+38. Damping the fast loop
+-------------------------
+
+The input stage's pole pair was moved up against the fast loop's
+crossover: Mf1 from six to nine units (30 to 45 uA), which lowers the
+stage's input impedance, Cf from 0.55 to 0.39 pF, and Rf from 40 to
+61 kohm to keep the fast loop's gain at light load. Mf2 and the class-A
+pull-up went from eight to seven units (40 to 35 uA), and the replica of
+ca_in in the schedule and its level shift to half their currents (saving
+12.5 uA), which pays for the input stage. In the final run (signoff run
+signoff/ldo.toml, extracted core) the sensitivity peak is 1.15 to 4.04 dB
+over the 25 points, at worst 4.04 dB at ff 1.95 V -40 C and 0.3 mA, at 25
+to 142 MHz. The 3 dB target is missed at 9 of the 25 points: every load at
+ff 1.95 V -40 C, 1 and 3 mA at ss 1.70 V -40 C, 3 and 10 mA at tt. pm_cf is 68.4 degrees or more, and
+pm_cf_mid 63.7 or more. The 100 ns step and release show one dip and one
+peak each and no ringing (load_step bench, five corners); the 30 ns step
+dips to 1.423 V at worst and overshoots once at ff 1.95 V -40 C.
+
+Removing Rd and damping n1 with a capacitor alone let the input stage
+resonate and gave false operating points, so Rd to its own diode stays.
+
+39. Release path
+----------------
+
+The release path (LDO150 architecture, section 3.1) is a common-source
+NMOS stage AC-coupled to cf_top through 0.5 pF and 450 kohm (0.23 us),
+whose PMOS load is 1.5 times its rest current, so rel_out rests near vin
+and the pull-up is off. A rise of cf_top of more than about nVt ln 1.5
+swings rel_out down and the LVT pull-up lifts the gate, through 45 kohm
+that limits it to about 20 uA. At rest the stage draws 1.17 to 1.63 uA
+and the pull-up 2 pA to 0.43 uA (ss 1.70 V -40 C to ff 1.95 V 85 C, 0.1 mA,
+operating-point probe on the schematic), within the 5 uA budget of the
+design review's G1. The dip path, the same stage in PMOS driving a
+degenerated pull-down, draws 4.2 to 6.2 uA.
+
+Three things bounded the path. A load ratio of 1.25 flipped the stage
+under mismatch: in 30 seeded samples rel_out left its rest level by up to
+1.46 V. A smaller
+dead zone, or a stronger pull-up (W3 with a 25 um source resistor),
+rectified the periodic load of the ripple bench: its mean output fell to
+1.379 V at 100 MHz (extracted core). A pull-up
+with no source resistor, and a dip path with no degeneration, formed a
+relay loop with the fast loop: a 2.7 V limit cycle in two versions and a
+sustained 40 MHz oscillation in a third; a low-pass at the
+stages' inputs stopped it but let the overshoot rise to 57 to 82 mV. The
+degeneration resistors are kept.
+
+The overshoot fell from 76.4 to 58.1 mV at ss 1.70 V 85 C (36.5 to 58.1
+mV over the corners), and the undershoot is 26.5 to 56.6 mV. With 30 ns
+edges, which no row judges, the release still reaches 122 mV at ss 1.70
+V 85 C (load_step_fast bench). With the coupling capacitor ten times
+small (fault release_weak) the overshoot is 81.1 mV.
+
+40. Large-signal drive
+----------------------
+
+The drive row is unmet: the gate's pull-down at the end of each ramp of
+cf_top rises with the drawn current up to about 26 uA and then falls, at
+every corner and both loads (-3.72 A/A at ff 1.95 V -40 C, 0.1 mA, in the
+final run). Saving n1, ca_in and the schedule's gate at tt and 0.1 mA
+(drive bench with the nodes saved, schematic with the drawn core's wiring
+capacitance) showed the cause. As Cf draws more, Mf1's current is
+diverted into Rf and ca_in falls, from 0.710 V at rest to 0.638 V at 26 uA
+drawn and 0.576 V at 64 uA. The shunt's gate stays at 1.32 V, so its Vgs
+grows by the same amount and, in weak inversion, its conductance by about
+e-fold every 35 mV. n1 - ca_in then stops near 0.2 V, n1 falls back with
+ca_in (0.848 to 0.779 V), and Mf2's pull-down falls from 174 to 73 uA.
+
+Holding the shunt's Vgs (attempt 3) removes the second part but not the
+first: with the shunt held, ca_in falls further, Mf1 cuts off, and n1,
+held near the diode's level by Rd, still falls with ca_in. A drive that
+keeps rising needs a path for the current Cf draws beyond the input
+stage's range, for example a clamp on ca_in whose current is fed into n1,
+and a schedule that does not move with ca_in; neither is built.
+
+41. The fast loop in dropout
+----------------------------
+
+At ss 1.70 V 85 C and 10 mA the pass device is in triode and its gm over
+its gds is below 1, so the fast loop's gain, gm of the pass device over the
+output conductance times the current amplifier's transimpedance over Cf's
+impedance, stays flat near -1.8 dB from 0.1 to 10 MHz: |T| peaks at
+-1.76 dB at 0.35 MHz and never crosses 1 (stability bench, extracted
+core). Every other point crosses, at 8.3 to 51.4 MHz, within a factor of
+2.4 of its 1 mA value. Raising the schedule's Rf at full load there (a
+narrower sense cascode, a wider level-shift diode, a larger Rsh) brought
+the peak to -0.13 dB at best, and the damping row was lost first (4.45 dB
+at ss 1.70 V -40 C, 3 mA). The loop still regulates there with the outer
+loop (pm_outer 56.3 degrees or more), and the undershoot at that corner is
+56.6 mV.
+
+42. Quiescent current
+---------------------
+
+The quiescent current is 197.5 uA at tt (final run), under the 200 uA
+limit and 12.5 uA over the 185 uA target. Three cuts were tried and not
+kept: the error amplifier's pcas diode at half current starved the folding
+sources (fold_b at 0.18 V of Vds at ss 1.70 V -40 C); the core's bias
+diodes at half width and half current moved every mirror, because the
+kit's models do not scale with W (quiescent current 18 uA lower, but each
+ratio off); and the error amplifier's tail at 15 uA. After the first 15 ns
+of the 100 ns step the fast loop has spent its gain and the error
+amplifier slews the gate through the rest of the ramp; with the smaller
+tail its error there was near 60 mV at ff 1.95 V 85 C. The dip path,
+which pulls the gate down for the length of a fall of cf_top, now carries
+that part, and the tail is back at 20 uA.
+
+43. Faults on the redrawn core
+------------------------------
+
+In the first CI run on the redrawn core the faults rf_low and
+rf_low_model did not build: Rf typed as 9.5 um does not split into the
+layout's four equal bars on the 0.01 um grid, and the layout script
+refuses it. The fault now types 9.6 um, still ten times low. The model
+fault then failed to run at ff 1.95 V 85 C, because the fitted schedule
+charge q_sched of a core with Rf ten times low lies at 7.2e-11 C, above
+the grid's top of 3.2e-11 C. The grid now runs to 1e-9 C at the same
+quarter-decade points, and the design's own fits are unchanged (1.06e-12,
+1.30e-12 and 1.60e-12 C at ff 1.95 V 85 C, tt and ss 1.70 V 85 C). With
+the final core the transistors undershoot 56.6 mV at ss 1.70 V 85 C and
+the model 54.1 mV, so model_undershoot_own is met there (note 36).

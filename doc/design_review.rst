@@ -1,9 +1,10 @@
 LDO150 design review
 ====================
 
-LDO150 was checked four times against the specification and the locked
-limits: twice on the plan before design work, once on the first cut and once
-on the changed core of LDO150 architecture, section 3. Each finding below is
+LDO150 was checked six times against the specification and the locked
+limits: twice on the plan before design work, once on the first cut, once
+on the changed core of LDO150 architecture, section 3, once on the landed
+design and once on the plan's changes after the specification. Each finding below is
 a failing case with its severity, the fix taken (or the reason for none) and
 the test or run that covers it. "Pending" means that the run exists and its
 row is listed in signoff/pending as unmet, or that the part is not built
@@ -362,3 +363,148 @@ probe runs on the first cut, and is listed below.
      - system bench, project rows selftest_sink_rise and
        selftest_sink_fall. sink_block bench, rows sink_block_rise and
        sink_block_fall.
+
+5. Review of the landed design
+------------------------------
+
+The landed design (every locked row met, the core drawn) was read through
+its netlists, layout script, benches and notes, run from a clean clone
+through CI, and its waveforms read at single-bench runs: the 100 ns step
+and release at ss 1.70 V 85 C, and a step with faster edges at ss 1.70 V
+-40 C with the gate, ca_in and n1 saved. Each finding below gives the
+figure of the landed design; the figures after the fix come from
+``signoff run signoff/ldo.toml`` with the extracted core (design notes,
+sections 37 to 43).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The closed-loop sensitivity peaked at 4.5 to 7.6 dB between 30 and
+       90 MHz at 0.3 to 3 mA at every corner (17 of 25 points over
+       4.127 dB), while the Tian phase margins read 47 degrees or more; at
+       ss 1.70 V 85 C the step rang at about 50 MHz.
+     - high
+     - The peak is the product of the two loops' sensitivities, each
+       moderate (design notes, section 37). The input stage's pole pair was
+       moved up: Mf1 at 45 uA, Cf 0.39 pF, Rf 61 kohm (section 38). Peak
+       1.15 to 4.04 dB over 25 points; the 3 dB target is missed at 9.
+     - damping row, five loads, five corners, and the project's rows
+       pm_cf_mid and cf_crossover_mid.
+   * - E2
+     - The release overshot 71 to 76 mV at the hot corners, the gate pulled
+       up by the error amplifier's 20 uA alone.
+     - high
+     - A release path from cf_top: a common-source stage with gain ahead of
+       a degenerated LVT pull-up (design notes, section 39). Overshoot 36.5
+       to 58.1 mV.
+     - overshoot row, five corners; fault release_weak (its coupling
+       capacitor ten times small, 81.1 mV).
+   * - E3
+     - The schedule's shunt has its source on ca_in; on a fast step ca_in
+       falls, the shunt opens, n1 falls back and the gate stalls.
+     - high
+     - Not fixed. A dip path from cf_top adds a pull-down for the length
+       of a fall, and the 30 ns step is met (1.423 V at worst), but the
+       pull-down still falls beyond about 26 uA drawn (design notes,
+       section 40).
+     - drive row (pending, three recorded attempts) and fast_step row.
+   * - E4
+     - Mf1 and Mf2 stood in two groups, and the sense devices at the pass
+       array's edge.
+     - medium
+     - Core redrawn: the pass device in two 40-finger halves with the
+       sense and schedule devices between them, the Mf1 and Mf2 units
+       interleaved in one row about Rd's diode with dummies at both ends.
+     - ``signoff run signoff/ldo_core.toml`` (DRC, LVS, dropout 104.4 mV),
+       the mismatch row (1.27 mV), and the layout plot.
+   * - E5
+     - ``make typical`` failed on a fresh clone, because nothing built the
+       compiled model; CI ran only ``make test``.
+     - medium
+     - ``typical``, ``seeded`` and ``crossings`` depend on the model,
+       layout and co-simulation builds; ``.ci/run`` runs ``make typical``
+       before ``make test``.
+     - ``.ci/run`` on a clean clone.
+   * - E6
+     - The start-up device acts on a 100 ms ramp only at the cold corners,
+       and the startup row checks only the final output.
+     - medium
+     - Not in this change; architecture, section 3.4.
+     - Pending (startup_slow_ramp).
+   * - E7
+     - The quiescent current was 196.9 of 200 uA.
+     - low
+     - New parts paid for inside the core (design notes, sections 38 and
+       42). 197.5 uA, under the limit but over the 185 uA target.
+     - quiescent row; pending (quiescent_target).
+   * - E8
+     - At ss 1.70 V 85 C and 10 mA the fast loop never crossed unity and
+       pm_cf read 180 degrees.
+     - medium
+     - The stability benches print the fast loop's crossover, 0 where
+       there is none, and project rows hold it at every load. Still no
+       crossover at that point (|T| at most -1.76 dB); every other point
+       crosses at 8.3 to 51.4 MHz, within a factor of 2.4 of its 1 mA
+       value (design notes, section 41).
+     - cf_crossover (pending, three recorded attempts) and
+       cf_crossover_mid rows.
+
+6. Review of the changes after the specification
+------------------------------------------------
+
+The planned changes (release path, damping, large-signal drive,
+start-up, a trim, an enable, per-block layout) were read against the
+specification, the locked limits and the plan, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A release path through one capacitively coupled device needs about
+       50 uA at rest to take the overshoot to 40 mV, which the quiescent
+       limit does not leave.
+     - high
+     - The release path has gain ahead of its pull-up: its stage draws
+       1.17 to 1.63 uA at rest and the pull-up at most 0.43 uA (design
+       notes, section 39); coupling time constant 0.23 us.
+     - overshoot row; fault release_weak; the rest currents read from an
+       operating-point probe on the schematic at three corners. The enable
+       bench is not built.
+   * - G2
+     - A 5-bit trim cannot take out a low reference and a low part
+       together.
+     - medium
+     - Not built: the trim is later work.
+     - Pending: no trim bench yet.
+   * - G3
+     - No planned bench could fail the large-signal drive or the start-up
+       rule.
+     - medium
+     - A drive bench through the cf_top break (ramps of cf_top up to 65
+       V/us, ten times the 100 ns step's draw through Cf), a 0.1 to 10 mA
+       step with 30 ns edges, and the crossover rows.
+     - drive (pending), fast_step and cf_crossover rows. The start-up
+       device figure is not built (startup_slow_ramp).
+   * - G4
+     - The discharge time read under load hides a weak switch.
+     - medium
+     - Not built: the enable is later work.
+     - Pending: no enable bench yet.
+   * - G5
+     - No corner pairs a 1.60 V vccd with a 1.95 V vin.
+     - medium
+     - Not built: the enable's receivers are later work.
+     - Pending: no receivers bench yet.

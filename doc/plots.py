@@ -135,6 +135,22 @@ def model_step(spec, out):
            out / "model_step.png")
 
 
+def sensitivity(spec, out):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7.6, 3.6))
+    for axis, (corner, label) in zip(axes, (("ss_1v70_m40", "ss 1.70 V -40 C"), ("ff_1v95_m40", "ff 1.95 V -40 C"))):
+        for load in ("0.0001", "0.0003", "0.001", "0.003", "0.01"):
+            frequency, (sensitivity_db, _) = read_columns(spec / "damping" / f"{corner}_iload_{load}" / "damping.txt", 2)
+            axis.semilogx(frequency, sensitivity_db, label=f"{float(load) * 1e3:g} mA", linewidth=0.9)
+        axis.axhline(4.127, color="grey", linestyle=":", linewidth=0.8)
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("|Zout| / |1/(j w Cout)| (dB)")
+    axes[0].set_ylim(-40, 10)
+    axes[0].legend(fontsize=7)
+    finish(figure, "Closed-loop sensitivity at five loads, limit dotted", out / "sensitivity.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -145,6 +161,7 @@ def main():
     ripple(spec, out)
     selftest(spec, out)
     model_step(spec, out)
+    sensitivity(spec, out)
 
 
 if __name__ == "__main__":

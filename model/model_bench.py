@@ -42,11 +42,13 @@ PATH_HOLD = 0.8e-6
 PATH_SETTLE = 15e-9
 
 # gate step for the schedule lag, and the grid of q_sched tried on the model.
-# The ramp moves cf_top by under 25 mV, so that the dip path stays off.
+# The ramp moves cf_top by under 25 mV, so that the dip path stays off. The
+# grid runs to 1e-9 C in quarter decades: the design's fits lie near 1e-12 C,
+# and a core with Rf ten times low fits 7e-11 C at ff 1.95 V 85 C.
 SCHEDULE_STEP = 30e-9
 SCHEDULE_STOP = 90e-9
 SCHEDULE_SLOPE = -2.5e5
-SCHEDULE_GRID = np.logspace(-15, -10.5, 19)
+SCHEDULE_GRID = np.logspace(-15, -9, 25)
 
 # load pulse, with the load-step bench's edges and levels
 PULSE = "pwl(0 0.1m 0.5u 0.1m 0.6u 10m 2.7u 10m 2.8u 0.1m)"

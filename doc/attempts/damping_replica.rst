@@ -11,3 +11,10 @@ Result: sensitivity peak 6.7 dB (from 25.0 dB), pm_cf at 0.3 and 1 mA
 53.8 and 49.8 degrees (from 7.3 and 24.5). The replica moves with the gate
 through the sense devices, which closed a positive loop at DC: the outer
 loop's return ratio was negative at 3 mA. Not kept.
+
+Replaced by: Rd to its own diode is kept, and the input stage's pole pair
+moved up against the fast loop's crossover, with Mf1 at 45 uA, Cf at
+0.39 pF and Rf at 61 kohm (design notes, sections 37 and 38). The damping
+row is met at every corner and load, 4.04 dB at worst at ff 1.95 V -40 C,
+0.3 mA (signoff run signoff/ldo.toml on commit 0615c2e, extracted core),
+and the row no longer stands out of reach.

@@ -12,3 +12,10 @@ schematic core.
 Result: both versions made the step and the release worse, because the
 coupled device loaded n1 and added a pole in the Cf loop (design notes,
 sections 10 and 17 to 25). Removed.
+
+Replaced by: the release path of LDO150 architecture, section 3.1, a
+common-source stage coupled from cf_top with gain ahead of a degenerated
+pull-up (design notes, section 39). The overshoot row is met at every
+corner, 58.1 mV at worst at ss 1.70 V 85 C (signoff run
+signoff/ldo.toml on commit 0615c2e, extracted core), and the row no longer
+stands out of reach.

@@ -22,3 +22,10 @@ A tail current for the error amplifier boosted through 0.13 pF from vfb
 (200 um of poly to ib_ea) moved the overshoot by 1 mV and raised the
 undershoot to 60.1 mV at ff 1.95 V 85 C, because the folding sources,
 not the tail, limit the output current; it was not kept.
+
+Replaced by: the release path of LDO150 architecture, section 3.1, a
+common-source stage coupled from cf_top with gain ahead of a degenerated
+pull-up (design notes, section 39). The overshoot row is met at every
+corner, 58.1 mV at worst at ss 1.70 V 85 C (signoff run
+signoff/ldo.toml on commit 0615c2e, extracted core), and the row no longer
+stands out of reach.
