@@ -511,8 +511,8 @@ sequencer passes the stock OpenROAD flow on sky130hd at the slow (ss 100 C
 the capture flops timed as clocks of their own (seq_flow bench).
 
 Ten seeded mismatch samples of the whole circuit at ss 1.70 V -40 C
-(``make seeded``, outside CI, extracted core) all gave pass = 1; the lowest
-output during the sink step was 1.488 V.
+(``make seeded``, outside CI, extracted core, run on commit 21026b4) all gave
+pass = 1; the lowest output during the sink step was 1.488 V.
 
 8. Stability
 ------------
