@@ -213,13 +213,19 @@ CORE_CARD = dict({"is": 1.2e-3, "vth": 0.85, "n": 1.7, "lambda": 1.5, "theta": 2
                  cf=0.58e-12, rf=42e3, rsh=5.1e3, vsh=10.0, ib2=32e-6, inv=-0.7, idn_max=480e-6)
 
 
-def test_verilog_a_core_follows_the_fitted_laws(tmp_path):
+def compiled_model(folder):
+    """The Verilog-A model compiled by OpenVAF into folder, for ngspice."""
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is needed for this test"
-    osdi = tmp_path / "ldo_model.osdi"
+    osdi = folder / "ldo_model.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model" / "ldo_model.va"), "-o", str(osdi)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    return osdi
+
+
+def test_verilog_a_core_follows_the_fitted_laws(tmp_path):
+    osdi = compiled_model(tmp_path)
 
     vsg, vsd = 0.95, 0.3
     deck = "\n".join([
@@ -266,12 +272,7 @@ def path_laws(card):
 
 
 def test_verilog_a_paths_follow_the_fitted_laws(tmp_path):
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is needed for this test"
-    osdi = tmp_path / "ldo_model.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "ldo_model.va"), "-o", str(osdi)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    osdi = compiled_model(tmp_path)
 
     # the second core has next to no Cf, so its gate current is the paths' alone
     alone = dict(CORE_CARD, **PATH_CARD, cf=1e-18)
