@@ -107,6 +107,11 @@ The project needs the sign-off command `signoff`, installed on the machine
 unmet project rows (`drive`, `cf_crossover`) with their best figures, and
 the crossings and other findings that stay open.
 
+The whole of `.ci/run` took 21 min 18 s on 8 cores (clean clone, empty
+HOME, commit 074243d), of which `signoff run signoff/ldo.toml` spent 12.1
+min on its rows and 7.6 min on its six planted faults; its figures were
+those of the table above.
+
 Other targets are listed below.
 
 | Target | Purpose |
