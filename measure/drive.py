@@ -14,10 +14,11 @@ first value). Its end is the lowest drive voltage of the run. Both currents
 are read 1 ns before each end, and the supplied current also 50 ns before
 that: it may move by at most 5% of the pull-down step into the point, or of
 a tenth of the whole pull-down's span where the step is smaller, which keeps
-a slope's error near 5% where the pull-down moves. The rest point is read 1 ns before the
-drive first leaves its rest level by 0.1 mV. The pull-down of a point is its supplied current less
-that of the rest point, and the slope between consecutive points is the
-rise of the pull-down over the rise of the drawn current.
+a slope's error near 5% where the pull-down moves. The rest point is read
+1 ns before the drive first leaves its rest level by 0.1 mV. The pull-down
+of a point is its supplied current less that of the rest point, and the
+slope between consecutive points is the rise of the pull-down over the rise
+of the drawn current.
 """
 
 import dataclasses
