@@ -547,7 +547,7 @@ resonate and gave false operating points, so Rd to its own diode stays.
 ----------------
 
 The release path (LDO150 architecture, section 3.1) is a common-source
-NMOS stage AC-coupled to cf_top through 0.5 pF and 450 kohm (0.23 us),
+NMOS stage AC-coupled to cf_top through 0.5 pF and 450 kohm (about 0.25 us),
 whose PMOS load is 1.5 times its rest current, so rel_out rests near vin
 and the pull-up is off. A rise of cf_top of more than about nVt ln 1.5
 swings rel_out down and the LVT pull-up lifts the gate, through 45 kohm

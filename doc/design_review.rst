@@ -479,7 +479,7 @@ specification, the locked limits and the plan, by hand calculation.
      - high
      - The release path has gain ahead of its pull-up: its stage draws
        1.17 to 1.63 uA at rest and the pull-up at most 0.43 uA (design
-       notes, section 39); coupling time constant 0.23 us.
+       notes, section 39); coupling time constant about 0.25 us.
      - overshoot row; fault release_weak; the rest currents read from an
        operating-point probe on the schematic at three corners. The enable
        bench is not built.
