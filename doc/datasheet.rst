@@ -74,8 +74,11 @@ path leaves vout for the gate drive) are ports of ``ldo_loop``, which
 
 Each block is one hand-written SPICE subcircuit in ``circuit/``. The top
 level ``ldo_top`` joins the two loop breaks that ``ldo_loop`` brings out.
-The quiescent current is 197.5 uA at tt 1.80 V 27 C with test mode off
-(iq bench, extracted core).
+The quiescent current is 197.5 uA at tt 1.80 V 27 C with test mode off,
+at 0.1 mA of load (iq bench, extracted core). The current drawn beyond the
+load rises with load and is above 200 uA from 1 mA of load (201.0 uA at
+1 mA and 210.9 uA at 10 mA, iq bench at tt on commit 5d3f967, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -199,13 +202,13 @@ commit. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
      - extracted
      - met
    * - undershoot
-     - 0.1 to 10 mA in 100 ns
+     - 0.1 to 10 mA in 100 ns, nominal devices
      - at most 60 mV
      - 56.6 mV at ss 1.70 V 85 C
      - extracted
      - met
    * - settling
-     - To 15 mV after that step
+     - To 15 mV of the mean output 3.6 to 4.0 us after that step
      - at most 1.5 us
      - 0.35 us at ff 1.95 V 85 C
      - extracted
@@ -241,7 +244,7 @@ commit. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
      - extracted
      - met
    * - quiescent
-     - Quiescent current, tt, test mode off
+     - Quiescent current, tt, test mode off, at 0.1 mA of load
      - at most 200 uA
      - 197.5 uA (target 185 uA, not reached)
      - extracted
@@ -301,7 +304,7 @@ commit. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
      - extracted
      - met
    * - overshoot
-     - 10 to 0.1 mA release (project)
+     - 10 to 0.1 mA release, nominal devices (project)
      - at most 60 mV
      - 58.1 mV at ss 1.70 V 85 C
      - extracted
@@ -404,6 +407,13 @@ commit. Each figure is the worst over the five corners (tt 1.80 V 27 C, ss
      - 104.4 mV at ss 1.70 V -40 C
      - extracted
      - met
+
+The undershoot row holds for nominal devices. With device mismatch, some
+parts exceed 60 mV at 27 and 85 C: ten seeded samples of the load_step
+bench at each of tt 1.80 V 27 C, ss 1.70 V 85 C and ff 1.95 V 85 C (commit
+5d3f967, extracted core, outside CI) put 2, 3 and 3 above 60 mV, up to
+78.2 mV. The overshoot row is also for nominal devices: 4 of the 10
+samples at each 85 C corner exceed 60 mV, up to 66.2 mV.
 
 The crossings (``make crossings``, outside CI, record in
 ``build/crossings.txt``, run on commit 0615c2e) ran each block's shortest

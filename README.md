@@ -47,14 +47,14 @@ with three recorded attempts each (`doc/attempts/`).
 |---|---|---|---|---|
 | `function_typical`, `function` | Whole circuit starts and passes the self-test | pass = 1 | 1 at every corner | met |
 | `regulation` | Output, 0.1 to 10 mA, 1.70 to 1.95 V | 1.4625 to 1.5375 V | 1.5000 to 1.5008 V | met |
-| `undershoot` | 0.1 to 10 mA in 100 ns | at most 60 mV | 56.6 mV at ss 85 C | met |
-| `settling` | to 15 mV after that step | at most 1.5 us | 0.35 us at ff 85 C | met |
+| `undershoot` | 0.1 to 10 mA in 100 ns, nominal devices | at most 60 mV | 56.6 mV at ss 85 C | met |
+| `settling` | to 15 mV of the mean output 3.6 to 4.0 us after that step | at most 1.5 us | 0.35 us at ff 85 C | met |
 | `pm_outer` | Outer break, 0.1 and 10 mA | at least 45 deg | 56.3 deg at ff 85 C, 10 mA | met |
 | `pm_cf` | Fast-loop break, 0.1 and 10 mA | at least 45 deg | 68.4 deg | met |
 | `mismatch` | Output sigma, ss -40 C, 1.70 V, 30 samples | at most 8.33 mV | 1.27 mV | met |
 | `psrr_1k` | PSRR at 1 kHz, 10 mA | at least 40 dB | 64.1 dB | met |
 | `psrr_100k` | PSRR at 100 kHz, 10 mA | at least 20 dB | 30.2 dB | met |
-| `quiescent` | tt, test mode off | at most 200 uA | 197.5 uA (185 uA target not reached) | met |
+| `quiescent` | tt, test mode off, at 0.1 mA of load | at most 200 uA | 197.5 uA (185 uA target not reached) | met |
 | `noise_100k` | 100 kHz, 10 mA, tt (stretch) | at most 300 nV/rtHz | 227.2 nV/rtHz | met |
 | `startup` | after 1 us, 1 ms and 100 ms ramps | 1.4625 to 1.5375 V | 1.5001 to 1.5008 V | met |
 | `model_undershoot` | Verilog-A model against transistors | at most 15% | 4.52% (model) | met |
@@ -62,7 +62,7 @@ with three recorded attempts each (`doc/attempts/`).
 | `sequencer_setup`, `_hold`, `_route` | Routed sequencer, slow and fast, 5% derate | 0 ns or more, 0 violations | 27.94 ns, 0.20 ns, 0 | met |
 | `pm_outer_mid` | Outer break, 0.3, 1, 3 mA (project) | at least 45 deg | 59.0 deg | met |
 | `pm_cf_mid` | Fast-loop break, 0.3, 1, 3 mA (project) | at least 45 deg | 63.7 deg at ff -40 C, 0.3 mA | met |
-| `overshoot` | 10 to 0.1 mA release (project) | at most 60 mV | 58.1 mV at ss 85 C | met |
+| `overshoot` | 10 to 0.1 mA release, nominal devices (project) | at most 60 mV | 58.1 mV at ss 85 C | met |
 | `damping` | Closed-loop sensitivity peak, 0.1 to 10 mA (project) | at most 4.127 dB | 4.04 dB at ff -40 C, 0.3 mA | met |
 | `fast_step` | 0.1 to 10 mA with 30 ns edges (project) | at least 1.35 V | 1.423 V at ff 85 C | met |
 | `cf_crossover_mid` | Fast-loop crossover, 0.3, 1, 3 mA (project) | at least 1 MHz | 12.4 MHz | met |
