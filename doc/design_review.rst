@@ -456,8 +456,8 @@ sections 37 to 43).
      - cf_crossover (pending, three recorded attempts) and
        cf_crossover_mid rows.
    * - E9
-     - The datasheet gave quiescent, settling and undershoot figures without
-       their load, final value or device conditions.
+     - The datasheet gave quiescent, settling, undershoot and overshoot
+       figures without their load, final value or device conditions.
      - low
      - Conditions named in the datasheet and README.
      - iq at 1 and 10 mA; seeded load_step at three corners, outside CI.
